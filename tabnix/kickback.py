@@ -1,0 +1,95 @@
+"""Kickback residue on the CDAC top plates."""
+
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from tabnix.waves import crossings, read_wrdata, value_at
+
+VECTORS = ("topp", "topn", "outp", "outn", "clkc")
+BEFORE_S = 0.2e-9
+
+
+@dataclass
+class Decision:
+    clock_s: float
+    parted_s: float
+    overdrive_mv: float
+    residual_mv: float
+    residual_next_mv: float
+
+
+def decisions(time, waves, period_s, vdd):
+    """One entry for every clkc rise.
+
+    The differential plate voltage is read just before clkc rises, T/2 after the
+    outputs part (50 % of vdd apart) and just before the next clkc would rise.
+    A decision whose outputs never part within T/2 raises ValueError.
+    """
+    if not period_s > 0 or not vdd > 0:
+        raise ValueError("period and vdd must be positive")
+    plate = waves["topp"] - waves["topn"]
+    apart = np.abs(waves["outp"] - waves["outn"])
+    rises = crossings(time, waves["clkc"], vdd / 2)
+    if len(rises) == 0:
+        raise ValueError("clkc never rises")
+    found = []
+    for rise in rises:
+        if rise - BEFORE_S < time[0] or rise + period_s > time[-1]:
+            raise ValueError(f"the decision at {rise * 1e9:.2f} ns is cut off by the record")
+        window = time >= rise
+        parts = crossings(time[window], apart[window], vdd / 2)
+        parts = parts[parts < rise + period_s / 2]
+        if len(parts) == 0:
+            raise ValueError(f"the outputs never part after clkc at {rise * 1e9:.2f} ns")
+        parted = parts[0]
+        before, settled, next_clock = value_at(
+            time, plate, [rise - BEFORE_S, parted + period_s / 2, rise + period_s - BEFORE_S]
+        )
+        found.append(
+            Decision(
+                clock_s=rise,
+                parted_s=parted,
+                overdrive_mv=before * 1e3,
+                residual_mv=abs(settled - before) * 1e3,
+                residual_next_mv=abs(next_clock - before) * 1e3,
+            )
+        )
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("data", nargs="?", default="kickback.dat")
+    parser.add_argument("--period-ns", type=float, default=1e3 / 28)
+    parser.add_argument("--vdd", type=float, default=None)
+    parser.add_argument("--table", default="kickback_table.csv")
+    args = parser.parse_args(argv)
+
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(folder, args.data)
+    vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
+    time, waves = read_wrdata(path, VECTORS)
+    found = decisions(time, waves, args.period_ns * 1e-9, vdd)
+
+    with open(os.path.join(folder, args.table), "w") as table:
+        table.write("clock_ns,overdrive_mv,residual_mv,residual_next_mv\n")
+        for entry in found:
+            table.write(
+                f"{entry.clock_s * 1e9:.3f},{entry.overdrive_mv:.4f},"
+                f"{entry.residual_mv:.5f},{entry.residual_next_mv:.5f}\n"
+            )
+    worst = max(found, key=lambda entry: entry.residual_mv)
+    worst_next = max(found, key=lambda entry: entry.residual_next_mv)
+    print(f"kickback: {len(found)} decisions read from {path}", file=sys.stderr)
+    print(f"residual_mv = {worst.residual_mv:.5f}")
+    print(f"residual_next_mv = {worst_next.residual_next_mv:.5f}")
+    print(f"worst_overdrive_mv = {worst.overdrive_mv:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
