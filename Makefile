@@ -4,11 +4,16 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bootstrap cdac bp_driver comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+COSIM := build/cosim/sar_ctrl_cosim.so
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists
-all: netlists
+.PHONY: all netlists cosim run test pytest signoff clean
+all: netlists cosim
 
 netlists: $(NETLISTS)
+
+cosim: $(COSIM)
 
 # netlist one leaf cell as a subcircuit, with its sub-schematics
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
@@ -17,3 +22,34 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 	  -o $(CURDIR)/build/xschem -N $*.spice $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# regenerate the array schematic from its generator
+xschem/cdac.sch: xschem/cdac_gen.py
+	python3 xschem/cdac_gen.py
+
+# Verilator library for d_cosim; vlnggen names it after its first .v argument
+$(COSIM): rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
+	@mkdir -p build/cosim
+	cp rtl/sar_ctrl_cosim.sv build/cosim/sar_ctrl_cosim.v
+	cd build/cosim && ngspice vlnggen sar_ctrl_cosim.v ../../rtl/sar_ctrl.sv > vlnggen.log 2>&1 \
+	  || { cat vlnggen.log; exit 1; }
+	@test -f $@ || { echo "vlnggen made no $@"; exit 1; }
+
+# eight levels at typical, on transistors
+run: all
+	signoff sim signoff/tabnix.toml convert --corner tt
+
+# CI: measurements, then every sign-off configuration
+test: all pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: all
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@status=0; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

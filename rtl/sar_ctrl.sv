@@ -28,10 +28,11 @@ module sar_ctrl (
     else count <= count + 4'd1;
   end
 
-  // result strobe for the clock after the last decision
+  // Strobe the result for the clock after the last decision. moved[0] is set
+  // only by a conversion, so no strobe follows reset.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) dvalid <= 1'b0;
-    else dvalid <= (count == LastClock - 4'd1);
+    else dvalid <= (count == LastClock - 4'd1) && moved[0];
   end
 
   // sampling window and decision window, both moved on the falling edge

@@ -26,80 +26,110 @@ Xclk clkb clk vdd vss sg13g2_buf_2
 Xcmp topp topn clkc outp outn vdd vss comparator
 Xlogic outp outn clkb cen clkc cmp valid vdd vss cmp_logic
 
+* Pre-drivers run from vref, so a driver's gate swings exactly to its PMOS
+* source and a plate kick below ground leaves under 1.32 V across the PMOS.
+* From vdd, bit 8's PMOS saw 1.33 V (gate at vdd, drain kicked to -0.13 V).
+
 * driver inputs: P higher (sp) drops P's high half and lifts N's low half
-Xghp8 ghp8 sp8 vdd vss sg13g2_buf_2
-Xghp7 ghp7 sp7 vdd vss sg13g2_buf_1
-Xghp6 ghp6 sp6 vdd vss sg13g2_buf_1
-Xghp5 ghp5 sp5 vdd vss sg13g2_buf_1
-Xghp4 ghp4 sp4 vdd vss sg13g2_buf_1
-Xghp3 ghp3 sp3 vdd vss sg13g2_buf_1
-Xghp2 ghp2 sp2 vdd vss sg13g2_buf_1
-Xghp1 ghp1 sp1 vdd vss sg13g2_buf_1
-Xgb0p gb0p sp0 vdd vss sg13g2_buf_1
-Xgln8 gln8 sp8 vdd vss sg13g2_inv_2
-Xgln7 gln7 sp7 vdd vss sg13g2_inv_1
-Xgln6 gln6 sp6 vdd vss sg13g2_inv_1
-Xgln5 gln5 sp5 vdd vss sg13g2_inv_1
-Xgln4 gln4 sp4 vdd vss sg13g2_inv_1
-Xgln3 gln3 sp3 vdd vss sg13g2_inv_1
-Xgln2 gln2 sp2 vdd vss sg13g2_inv_1
-Xgln1 gln1 sp1 vdd vss sg13g2_inv_1
+* A driver's gate is under 10 fF (bit 8), so a 1x cell gives 10-90 % edges under
+* 50 ps at ss_cold; bit 8 takes the 2x cells to keep its shoot-through from
+* vref as short as bit 7's.
+Xghp8 ghp8 sp8 vref vss sg13g2_buf_2
+Xghp7 ghp7 sp7 vref vss sg13g2_buf_1
+Xghp6 ghp6 sp6 vref vss sg13g2_buf_1
+Xghp5 ghp5 sp5 vref vss sg13g2_buf_1
+Xghp4 ghp4 sp4 vref vss sg13g2_buf_1
+Xghp3 ghp3 sp3 vref vss sg13g2_buf_1
+Xghp2 ghp2 sp2 vref vss sg13g2_buf_1
+Xghp1 ghp1 sp1 vref vss sg13g2_buf_1
+Xgb0p gb0p sp0 vref vss sg13g2_buf_1
+Xgln8 gln8 sp8 vref vss sg13g2_inv_2
+Xgln7 gln7 sp7 vref vss sg13g2_inv_1
+Xgln6 gln6 sp6 vref vss sg13g2_inv_1
+Xgln5 gln5 sp5 vref vss sg13g2_inv_1
+Xgln4 gln4 sp4 vref vss sg13g2_inv_1
+Xgln3 gln3 sp3 vref vss sg13g2_inv_1
+Xgln2 gln2 sp2 vref vss sg13g2_inv_1
+Xgln1 gln1 sp1 vref vss sg13g2_inv_1
 
 * driver inputs: N higher (sn) drops N's high half and lifts P's low half
-Xghn8 ghn8 sn8 vdd vss sg13g2_buf_2
-Xghn7 ghn7 sn7 vdd vss sg13g2_buf_1
-Xghn6 ghn6 sn6 vdd vss sg13g2_buf_1
-Xghn5 ghn5 sn5 vdd vss sg13g2_buf_1
-Xghn4 ghn4 sn4 vdd vss sg13g2_buf_1
-Xghn3 ghn3 sn3 vdd vss sg13g2_buf_1
-Xghn2 ghn2 sn2 vdd vss sg13g2_buf_1
-Xghn1 ghn1 sn1 vdd vss sg13g2_buf_1
-Xgb0n gb0n sn0 vdd vss sg13g2_buf_1
-Xglp8 glp8 sn8 vdd vss sg13g2_inv_2
-Xglp7 glp7 sn7 vdd vss sg13g2_inv_1
-Xglp6 glp6 sn6 vdd vss sg13g2_inv_1
-Xglp5 glp5 sn5 vdd vss sg13g2_inv_1
-Xglp4 glp4 sn4 vdd vss sg13g2_inv_1
-Xglp3 glp3 sn3 vdd vss sg13g2_inv_1
-Xglp2 glp2 sn2 vdd vss sg13g2_inv_1
-Xglp1 glp1 sn1 vdd vss sg13g2_inv_1
+Xghn8 ghn8 sn8 vref vss sg13g2_buf_2
+Xghn7 ghn7 sn7 vref vss sg13g2_buf_1
+Xghn6 ghn6 sn6 vref vss sg13g2_buf_1
+Xghn5 ghn5 sn5 vref vss sg13g2_buf_1
+Xghn4 ghn4 sn4 vref vss sg13g2_buf_1
+Xghn3 ghn3 sn3 vref vss sg13g2_buf_1
+Xghn2 ghn2 sn2 vref vss sg13g2_buf_1
+Xghn1 ghn1 sn1 vref vss sg13g2_buf_1
+Xgb0n gb0n sn0 vref vss sg13g2_buf_1
+Xglp8 glp8 sn8 vref vss sg13g2_inv_2
+Xglp7 glp7 sn7 vref vss sg13g2_inv_1
+Xglp6 glp6 sn6 vref vss sg13g2_inv_1
+Xglp5 glp5 sn5 vref vss sg13g2_inv_1
+Xglp4 glp4 sn4 vref vss sg13g2_inv_1
+Xglp3 glp3 sn3 vref vss sg13g2_inv_1
+Xglp2 glp2 sn2 vref vss sg13g2_inv_1
+Xglp1 glp1 sn1 vref vss sg13g2_inv_1
 
-* P-side drivers
-Xbhp8 ghp8 bhp8 vref vss bp_driver wn=4u wp=8u
-Xbhp7 ghp7 bhp7 vref vss bp_driver wn=2u wp=4u
-Xbhp6 ghp6 bhp6 vref vss bp_driver wn=1u wp=2u
-Xbhp5 ghp5 bhp5 vref vss bp_driver wn=0.5u wp=1u
-Xbhp4 ghp4 bhp4 vref vss bp_driver wn=0.3u wp=0.6u
-Xbhp3 ghp3 bhp3 vref vss bp_driver wn=0.3u wp=0.6u
-Xbhp2 ghp2 bhp2 vref vss bp_driver wn=0.3u wp=0.6u
-Xbhp1 ghp1 bhp1 vref vss bp_driver wn=0.3u wp=0.6u
-Xblp8 glp8 blp8 vref vss bp_driver wn=4u wp=8u
-Xblp7 glp7 blp7 vref vss bp_driver wn=2u wp=4u
-Xblp6 glp6 blp6 vref vss bp_driver wn=1u wp=2u
-Xblp5 glp5 blp5 vref vss bp_driver wn=0.5u wp=1u
-Xblp4 glp4 blp4 vref vss bp_driver wn=0.3u wp=0.6u
-Xblp3 glp3 blp3 vref vss bp_driver wn=0.3u wp=0.6u
-Xblp2 glp2 blp2 vref vss bp_driver wn=0.3u wp=0.6u
-Xblp1 glp1 blp1 vref vss bp_driver wn=0.3u wp=0.6u
-Xb0p gb0p b0p vref vss bp_driver wn=0.3u wp=0.6u
+* bottom-plate drivers
+* Load a half: 5.15 fF a unit plus its estimated wire, taken whole (the series
+* top plate would lower it). Sized for R_on*C <= 1 ns at ss_cold with 30 %
+* margin: NMOS 0.86 kOhm um at 1.08 V gate drive, PMOS 2.8 kOhm um at 1.0 V
+* from vref, both at 10 mV across. Below: load, R_on and tau of NMOS/PMOS.
+* P side
+* bit 8: 742 fF, R_on 0.86k/0.94k, tau 0.64/0.70 ns
+Xbhp8 ghp8 bhp8 vref vss bp_driver wn=1u wp=3u ng=2
+Xblp8 glp8 blp8 vref vss bp_driver wn=1u wp=3u ng=2
+* bit 7: 374 fF, R_on 1.7k/1.9k, tau 0.65/0.70 ns
+Xbhp7 ghp7 bhp7 vref vss bp_driver wn=0.5u wp=1.5u ng=1
+Xblp7 glp7 blp7 vref vss bp_driver wn=0.5u wp=1.5u ng=1
+* bit 6: 190 fF, R_on 3.2k/3.5k, tau 0.60/0.67 ns
+Xbhp6 ghp6 bhp6 vref vss bp_driver wn=0.3u wp=0.8u ng=1
+Xblp6 glp6 blp6 vref vss bp_driver wn=0.3u wp=0.8u ng=1
+* bit 5: 98 fF, R_on 3.6k/6.8k, tau 0.35/0.67 ns
+Xbhp5 ghp5 bhp5 vref vss bp_driver wn=0.15u wp=0.4u ng=1
+Xblp5 glp5 blp5 vref vss bp_driver wn=0.15u wp=0.4u ng=1
+* bit 4: 52 fF, least size, tau 0.19/0.54 ns
+Xbhp4 ghp4 bhp4 vref vss bp_driver wn=0.15u wp=0.15u ng=1
+Xblp4 glp4 blp4 vref vss bp_driver wn=0.15u wp=0.15u ng=1
+* bit 3: 29 fF, least size, tau 0.30 ns
+Xbhp3 ghp3 bhp3 vref vss bp_driver wn=0.15u wp=0.15u ng=1
+Xblp3 glp3 blp3 vref vss bp_driver wn=0.15u wp=0.15u ng=1
+* bit 2: 17 fF, least size, tau 0.18 ns
+Xbhp2 ghp2 bhp2 vref vss bp_driver wn=0.15u wp=0.15u ng=1
+Xblp2 glp2 blp2 vref vss bp_driver wn=0.15u wp=0.15u ng=1
+* bit 1: 12 fF, least size, tau 0.12 ns
+Xbhp1 ghp1 bhp1 vref vss bp_driver wn=0.15u wp=0.15u ng=1
+Xblp1 glp1 blp1 vref vss bp_driver wn=0.15u wp=0.15u ng=1
+* bit 0: 12 fF, least size, tau 0.12 ns
+Xb0p gb0p b0p vref vss bp_driver wn=0.15u wp=0.15u ng=1
 
-* N-side drivers
-Xbhn8 ghn8 bhn8 vref vss bp_driver wn=4u wp=8u
-Xbhn7 ghn7 bhn7 vref vss bp_driver wn=2u wp=4u
-Xbhn6 ghn6 bhn6 vref vss bp_driver wn=1u wp=2u
-Xbhn5 ghn5 bhn5 vref vss bp_driver wn=0.5u wp=1u
-Xbhn4 ghn4 bhn4 vref vss bp_driver wn=0.3u wp=0.6u
-Xbhn3 ghn3 bhn3 vref vss bp_driver wn=0.3u wp=0.6u
-Xbhn2 ghn2 bhn2 vref vss bp_driver wn=0.3u wp=0.6u
-Xbhn1 ghn1 bhn1 vref vss bp_driver wn=0.3u wp=0.6u
-Xbln8 gln8 bln8 vref vss bp_driver wn=4u wp=8u
-Xbln7 gln7 bln7 vref vss bp_driver wn=2u wp=4u
-Xbln6 gln6 bln6 vref vss bp_driver wn=1u wp=2u
-Xbln5 gln5 bln5 vref vss bp_driver wn=0.5u wp=1u
-Xbln4 gln4 bln4 vref vss bp_driver wn=0.3u wp=0.6u
-Xbln3 gln3 bln3 vref vss bp_driver wn=0.3u wp=0.6u
-Xbln2 gln2 bln2 vref vss bp_driver wn=0.3u wp=0.6u
-Xbln1 gln1 bln1 vref vss bp_driver wn=0.3u wp=0.6u
-Xb0n gb0n b0n vref vss bp_driver wn=0.3u wp=0.6u
+* N side
+* bit 8: 742 fF, R_on 0.86k/0.94k, tau 0.64/0.70 ns
+Xbhn8 ghn8 bhn8 vref vss bp_driver wn=1u wp=3u ng=2
+Xbln8 gln8 bln8 vref vss bp_driver wn=1u wp=3u ng=2
+* bit 7: 374 fF, R_on 1.7k/1.9k, tau 0.65/0.70 ns
+Xbhn7 ghn7 bhn7 vref vss bp_driver wn=0.5u wp=1.5u ng=1
+Xbln7 gln7 bln7 vref vss bp_driver wn=0.5u wp=1.5u ng=1
+* bit 6: 190 fF, R_on 3.2k/3.5k, tau 0.60/0.67 ns
+Xbhn6 ghn6 bhn6 vref vss bp_driver wn=0.3u wp=0.8u ng=1
+Xbln6 gln6 bln6 vref vss bp_driver wn=0.3u wp=0.8u ng=1
+* bit 5: 98 fF, R_on 3.6k/6.8k, tau 0.35/0.67 ns
+Xbhn5 ghn5 bhn5 vref vss bp_driver wn=0.15u wp=0.4u ng=1
+Xbln5 gln5 bln5 vref vss bp_driver wn=0.15u wp=0.4u ng=1
+* bit 4: 52 fF, least size, tau 0.19/0.54 ns
+Xbhn4 ghn4 bhn4 vref vss bp_driver wn=0.15u wp=0.15u ng=1
+Xbln4 gln4 bln4 vref vss bp_driver wn=0.15u wp=0.15u ng=1
+* bit 3: 29 fF, least size, tau 0.30 ns
+Xbhn3 ghn3 bhn3 vref vss bp_driver wn=0.15u wp=0.15u ng=1
+Xbln3 gln3 bln3 vref vss bp_driver wn=0.15u wp=0.15u ng=1
+* bit 2: 17 fF, least size, tau 0.18 ns
+Xbhn2 ghn2 bhn2 vref vss bp_driver wn=0.15u wp=0.15u ng=1
+Xbln2 gln2 bln2 vref vss bp_driver wn=0.15u wp=0.15u ng=1
+* bit 1: 12 fF, least size, tau 0.12 ns
+Xbhn1 ghn1 bhn1 vref vss bp_driver wn=0.15u wp=0.15u ng=1
+Xbln1 gln1 bln1 vref vss bp_driver wn=0.15u wp=0.15u ng=1
+* bit 0: 12 fF, least size, tau 0.12 ns
+Xb0n gb0n b0n vref vss bp_driver wn=0.15u wp=0.15u ng=1
 
 .ends tabnix_analog

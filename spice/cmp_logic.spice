@@ -1,0 +1,24 @@
+* Comparator output logic and clock gate
+
+.subckt cmp_logic outp outn clk cen clkc cmp valid vdd vss
+
+* output inverters, equal loads for either held bit
+Xinvp decn outp vdd vss sg13g2_inv_1
+Xinvn decp outn vdd vss sg13g2_inv_1
+
+* result latch, holds through the comparator reset
+Xsetp cmp decn cmpb vdd vss sg13g2_nor2_1
+Xsetn cmpb decp cmp vdd vss sg13g2_nor2_1
+
+* one output fallen
+Xvalid valid decp decn vdd vss sg13g2_or2_1
+
+* decision done: set by valid, cleared while clk is low
+Xtie high vdd vss sg13g2_tiehi
+Xdone done doneb high valid clk vdd vss sg13g2_dlhr_1
+
+* comparator clock: clk and cen until done
+Xgate clkcb clk cen doneb vdd vss sg13g2_nand3_1
+Xdrive clkc clkcb vdd vss sg13g2_inv_4
+
+.ends cmp_logic

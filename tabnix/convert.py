@@ -1,0 +1,306 @@
+"""Eight DC levels converted on transistors."""
+
+import argparse
+import os
+import subprocess
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+from tabnix import stress
+from tabnix.levels import fit_levels
+from tabnix.waves import crossings, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD_S = 1 / 28e6
+CLOCKS = 14
+FIRST_RISE_S = 20e-9
+EDGE_S = 100e-12
+VCM = 0.6
+FULL_SCALE_V = 1.0
+LSB_V = 2 * FULL_SCALE_V / 1024
+LEVELS = [share / 8 for share in (-7, -5, -3, -1, 1, 3, 5, 7)]
+WARMUP = 1
+SAMPLE_AFTER_VALID_S = 5e-9
+SOURCE_OHM = 100
+REFERENCE_OHM = 10
+STEP_S = 0.1e-9
+# the switch's gate to bulk is exempt from the stress limit while its channel is on
+EXEMPT = ("xanalog.xbootp.xm0:g-b:on=0.1", "xanalog.xbootn.xm0:g-b:on=0.1")
+
+# d_cosim output vector, outputs[30] first
+OUTPUTS = (
+    ["dvalid"]
+    + [f"dout{bit}" for bit in range(9, -1, -1)]
+    + [f"sn{bit}" for bit in range(8, -1, -1)]
+    + [f"sp{bit}" for bit in range(8, -1, -1)]
+    + ["cen", "smp"]
+)
+WAVES = (
+    ["clk", "clkc", "smp", "dvalid"]
+    + [f"dout{bit}" for bit in range(9, -1, -1)]
+    + ["inp", "inn", "topp", "topn", "gatep", "gaten", "ivdd", "ivref"]
+)
+PROBES = {
+    "clk": "v(clk)",
+    "clkc": "v(xanalog.clkc)",
+    "topp": "v(xanalog.topp)",
+    "topn": "v(xanalog.topn)",
+    "gatep": "v(xanalog.xbootp.gate)",
+    "gaten": "v(xanalog.xbootn.gate)",
+    "ivdd": "i(vvdd)",
+    "ivref": "i(vvref)",
+}
+
+
+def rise_time(index):
+    """Time of the conversion clock's rise number index (0 = first)."""
+    return FIRST_RISE_S + index * PERIOD_S
+
+
+def conversions():
+    """Differential input of each conversion, warm-up first."""
+    return [LEVELS[0]] * WARMUP + LEVELS
+
+
+def input_pwl(sign):
+    """PWL points of one input: each level set just after its track window opens."""
+    points = []
+    for index, level in enumerate(conversions()):
+        value = VCM + sign * level * FULL_SCALE_V / 2
+        if index == 0:
+            points.append((0.0, value))
+            continue
+        start = rise_time(CLOCKS * index) + PERIOD_S / 2 + 1e-9
+        points.append((start, points[-1][1]))
+        points.append((start + 1e-9, value))
+    return " ".join(f"{when:.4e} {value:.6f}" for when, value in points)
+
+
+def stop_time():
+    """End of the transient: just after the last result is sampled."""
+    return rise_time(CLOCKS * len(conversions())) + SAMPLE_AFTER_VALID_S + 2e-9
+
+
+def deck(header, netlist, cosim, stdcells, logic, nodes=()):
+    """The convert deck; nodes are saved as well, for the stress check."""
+    names = " ".join(OUTPUTS)
+    probes = " ".join([PROBES.get(name, f"v({name})") for name in WAVES] + [f"v({node})" for node in nodes])
+    saves = probes
+    return f"""* Tabnix convert: eight DC levels after a warm-up conversion
+.include {header}
+.include {netlist}
+.include {stdcells}
+.include {logic}
+.include {ROOT / 'spice' / 'tabnix_analog.spice'}
+
+* Power up from zero: the operating point of the floating plates with the
+* latches does not converge, so the run starts from uic with ramped supplies.
+vvdd vdd 0 pwl(0 0 2n {{vdd}})
+vvref vrefsrc 0 pwl(0 0 2n {{vref}})
+
+* the reference through its source impedance
+rref vrefsrc vref {REFERENCE_OHM}
+
+* inputs through the source impedance
+vinp inpsrc 0 pwl({input_pwl(+1)})
+vinn innsrc 0 pwl({input_pwl(-1)})
+rinp inpsrc inp {SOURCE_OHM}
+rinn innsrc inn {SOURCE_OHM}
+
+* clock and reset
+vclk clksrc 0 pulse(0 {{vdd}} {FIRST_RISE_S - EDGE_S / 2:.4e} {EDGE_S:.1e} {EDGE_S:.1e} {PERIOD_S / 2 - EDGE_S:.5e} {PERIOD_S:.5e})
+rclk clksrc clk {SOURCE_OHM}
+vrst rst 0 pwl(0 0 5n 0 5.1n {{vdd}})
+
+* control logic in d_cosim
+abridge [cmp rst clk] [cmp_d rst_d clk_d] inbridge
+.model inbridge adc_bridge in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=10p fall_delay=10p
+acontrol [cmp_d rst_d clk_d] [{' '.join(name + '_d' for name in OUTPUTS)}] null control
+.model control d_cosim simulation="{cosim}" delay=200p
+aoutputs [{' '.join(name + '_d' for name in OUTPUTS)}] [{names}] outbridge
+.model outbridge dac_bridge out_low=0 out_high={{vdd}} t_rise=100p t_fall=100p
+
+* converter
+xanalog inp inn clk smp cen
++ sp8 sp7 sp6 sp5 sp4 sp3 sp2 sp1 sp0
++ sn8 sn7 sn6 sn5 sn4 sn3 sn2 sn1 sn0
++ cmp vref vdd 0 tabnix_analog
+
+.option method=gear reltol=1e-4
+.save {saves}
+.tran {STEP_S:.1e} {stop_time():.5e} uic
+
+.control
+set wr_singlescale
+run
+wrdata convert.dat {probes}
+.endc
+.end
+"""
+
+
+def codes_at_valid(time, waves, vdd):
+    """Codes read from dout a fixed delay after each dvalid rise."""
+    rises = crossings(time, waves["dvalid"], vdd / 2)
+    codes = []
+    for rise in rises:
+        when = rise + SAMPLE_AFTER_VALID_S
+        if when > time[-1]:
+            raise ValueError(f"the result at {rise * 1e9:.1f} ns is cut off by the record")
+        code = 0
+        for bit in range(10):
+            level = np.interp(when, time, waves[f"dout{bit}"])
+            if abs(level - vdd / 2) < 0.3 * vdd:
+                raise ValueError(f"dout{bit} is at {level:.3f} V at {when * 1e9:.1f} ns")
+            code |= int(level > vdd / 2) << bit
+        codes.append(code)
+    return rises, codes
+
+
+def hold_margins(time, waves, vdd):
+    """Time from each switch's gate turning off to the first clkc of the conversion.
+
+    A gate counts as off once it has fallen below both of its switch's channel
+    terminals (input and plate). The margin is taken for every conversion and
+    both switches.
+    """
+    clocks = crossings(time, waves["clkc"], vdd / 2)
+    opens = crossings(time, waves["smp"], vdd / 2, rising=False)
+    if len(opens) == 0:
+        raise ValueError("smp never falls")
+    margins = []
+    for opened in opens:
+        later = clocks[clocks > opened]
+        if len(later) == 0:
+            continue
+        first = later[0]
+        for gate, source, plate in (("gatep", "inp", "topp"), ("gaten", "inn", "topn")):
+            overdrive = waves[gate] - np.maximum(waves[source], waves[plate])
+            offs = crossings(time, overdrive, 0.0, rising=False)
+            offs = offs[(offs > opened - PERIOD_S / 2) & (offs < first)]
+            if len(offs) == 0:
+                raise ValueError(f"the {gate} switch is still on at clkc {first * 1e9:.1f} ns")
+            margins.append(first - offs[-1])
+    if not margins:
+        raise ValueError("no decision follows any sampling")
+    return margins
+
+
+def average_power(time, currents, voltages, start, stop):
+    """Mean power drawn from the supplies between start and stop.
+
+    ngspice's source current flows into the positive node, so drawn power is
+    the negative of voltage times current.
+    """
+    if not stop > start or start < time[0] or stop > time[-1]:
+        raise ValueError("the power window lies outside the record")
+    window = (time >= start) & (time <= stop)
+    edges = np.concatenate(([start], time[window], [stop]))
+    total = 0.0
+    for current, voltage in zip(currents, voltages):
+        samples = np.interp(edges, time, current)
+        energy = np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(edges))
+        total += -voltage * energy
+    return total / (stop - start)
+
+
+def devices_of(deck_text, included):
+    """Every project device inside the analog top, as the stress check sees it."""
+    text = deck_text + "\n" + "\n".join(Path(path).read_text() for path in included)
+    devices = stress.under(stress.parse_netlist(text), ["xanalog"])
+    if not devices:
+        raise ValueError("no device found inside xanalog")
+    return devices
+
+
+def measure(time, waves, vdd, vref):
+    """Figures of one convert run."""
+    rises, codes = codes_at_valid(time, waves, vdd)
+    expected = len(conversions())
+    if len(codes) != expected:
+        raise ValueError(f"{len(codes)} results for {expected} conversions")
+    codes = codes[WARMUP:]
+    fit = fit_levels([level * FULL_SCALE_V for level in LEVELS], codes, LSB_V)
+    start = rise_time(CLOCKS * WARMUP)
+    stop = start + CLOCKS * len(LEVELS) * PERIOD_S
+    power = average_power(time, [waves["ivdd"], waves["ivref"]], [vdd, vref], start, stop)
+    return {
+        "codes": codes,
+        "fit": fit,
+        "power_uw": power * 1e6,
+        "hold_margin_ns": min(hold_margins(time, waves, vdd)) * 1e9,
+    }
+
+
+def run(folder, header, netlist, cosim, vdd, vref, logic):
+    """Write the deck, simulate it and return the figures."""
+    stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    for path in (header, netlist, cosim, stdcells, logic):
+        if not Path(path).is_file():
+            raise FileNotFoundError(path)
+
+    # models load from the run folder's start-up file
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+        + "".join(f"osdi '{osdi / name}'\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"))
+    )
+    analog = ROOT / "spice" / "tabnix_analog.spice"
+    devices = devices_of(deck(header, netlist, cosim, stdcells, logic), [netlist, analog, logic])
+    nodes = sorted({node for device in devices for node in device.nodes if node != stress.GROUND})
+    (folder / "convert.sp").write_text(deck(header, netlist, cosim, stdcells, logic, nodes))
+    data = folder / "convert.dat"
+    data.unlink(missing_ok=True)
+
+    print("convert: simulating", file=sys.stderr, flush=True)
+    began = clock.monotonic()
+    with open(folder / "convert.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "convert.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "convert.log").read_text(errors="replace")
+    if result.returncode != 0 or "error" in text.lower().replace("reltol", ""):
+        raise RuntimeError(f"ngspice failed (exit {result.returncode}); see {folder / 'convert.log'}")
+    print(f"convert: simulated in {clock.monotonic() - began:.0f} s", file=sys.stderr, flush=True)
+
+    time, waves = read_wrdata(data, WAVES + [f"node:{node}" for node in nodes])
+    figures = measure(time, waves, vdd, vref)
+    voltages = {node: waves[f"node:{node}"] for node in nodes}
+    exemptions = [stress.parse_exemption(item) for item in EXEMPT]
+    worst = stress.worst_stress(devices, time, voltages, exemptions)
+    print(f"convert: worst stress {worst.volts:.3f} V on {worst.device} {worst.pair} at "
+          f"{worst.time_s * 1e9:.2f} ns, {len(devices)} devices", file=sys.stderr)
+    figures["stress_v"] = worst.volts
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cosim", default=str(ROOT / "build/cosim/sar_ctrl_cosim.so"))
+    parser.add_argument("--logic", default=str(ROOT / "spice/cmp_logic.spice"))
+    args = parser.parse_args(argv)
+
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vref = float(os.environ["SIGNOFF_VREF"])
+    figures = run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(args.cosim).resolve(), vdd, vref, Path(args.logic).resolve())
+
+    with open(folder / "convert_codes.csv", "w") as table:
+        table.write("level_fs,input_v,code,error_lsb\n")
+        for level, code, error in zip(LEVELS, figures["codes"], figures["fit"].errors_lsb):
+            table.write(f"{level:.4f},{level * FULL_SCALE_V:.5f},{code},{error:.3f}\n")
+    fit = figures["fit"]
+    print(f"line_err_lsb = {fit.line_err_lsb:.3f}")
+    print(f"gain = {fit.gain:.5f}")
+    print(f"offset_lsb = {fit.offset_lsb:.3f}")
+    for index, code in enumerate(figures["codes"]):
+        print(f"code{index} = {code}")
+    print(f"power_uw = {figures['power_uw']:.2f}")
+    print(f"hold_margin_ns = {figures['hold_margin_ns']:.3f}")
+    print(f"stress_v = {figures['stress_v']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
