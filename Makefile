@@ -2,7 +2,7 @@
 
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := bootstrap cdac bp_driver comparator
+CELLS := bootstrap cdac bp_driver comparator sa_latch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/sar_ctrl_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)

@@ -115,6 +115,7 @@ let half = v(vdd)[0]/2
 let diffo = v(outp) - v(outn)
 let apart = abs(diffo)
 let worst = 0
+let slowest = 0
 let bad = 0
 foreach k 2 4 6 8
   let start = $k*$T - 2e-9
@@ -143,6 +144,12 @@ foreach k 2 4 6 8
     meas tran tclk$k when v(clkc)=$&half rise=1 from=$&start
     meas tran tpart$k when diffo=$&level cross=1 from=$&start
     let tdec = tpart$k - tclk$k
+    let tp = tpart$k
+    meas tran toff$k when v(clkc)=$&half fall=1 from=$&tp
+    let toff = toff$k - tpart$k
+    if toff > slowest
+      let slowest = toff
+    end
   else
     let bad = 1
   end
@@ -154,6 +161,8 @@ foreach k 2 4 6 8
   echo "decision_$k = $&dec"
 end
 let tdns = 1e9*worst
+let offns = 1e9*slowest
+echo "clkc_off_ns = $&offns"
 if bad = 1
   let tdns = 1e9*$T/2
 end

@@ -10,15 +10,17 @@ Xinvn decp outn vdd vss sg13g2_inv_1
 Xsetp cmp decn cmpb vdd vss sg13g2_nor2_1
 Xsetn cmpb decp cmp vdd vss sg13g2_nor2_1
 
-* one output fallen
+* valid: one output fallen
 Xvalid valid decp decn vdd vss sg13g2_or2_1
 
-* decision done: set by valid, cleared while clk is low
+* done latch: opened by valid, cleared while clk is low
 Xtie high vdd vss sg13g2_tiehi
 Xdone done doneb high valid clk vdd vss sg13g2_dlhr_1
 
-* comparator clock: clk and cen until done
+* clock gate: clk and cen and not done
 Xgate clkcb clk cen doneb vdd vss sg13g2_nand3_1
+
+* clkc driver for the tail and precharge gates
 Xdrive clkc clkcb vdd vss sg13g2_inv_4
 
 .ends cmp_logic

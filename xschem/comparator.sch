@@ -29,13 +29,13 @@ C {lab_pin.sym} 20 270 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 20 330 0 0 {name=l12 lab=cs}
 C {lab_pin.sym} -20 300 0 0 {name=l13 lab=clk}
 C {lab_pin.sym} 20 300 0 0 {name=l14 lab=vdd}
-T {M11: 1u, cs back at vdd in reset} 80 280 0 0 0.2 0.2 {}
+T {M11: 1u, cs at vdd each reset: no memory of the last decision} 80 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 420 0 0 {name=MN1 l=0.4u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 390 0 0 {name=l15 lab=din}
 C {lab_pin.sym} 20 450 0 0 {name=l16 lab=din}
 C {lab_pin.sym} -20 420 0 0 {name=l17 lab=inp}
 C {lab_pin.sym} 20 420 0 0 {name=l18 lab=vss}
-T {MN1: 8 x 1u/0.4u, half of M1, its Cgd} 80 400 0 0 0.2 0.2 {}
+T {MN1: 8 x 1u/0.4u, half of M1: cancels its Cgd} 80 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 540 0 0 {name=MN2 l=0.4u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 510 0 0 {name=l19 lab=dip}
 C {lab_pin.sym} 20 570 0 0 {name=l20 lab=dip}

@@ -20,7 +20,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=dip}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=cs}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=inp}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {M1: 16 x 1u/0.4u, pair sigma 1.5 mV, C on dip for noise} 80 -20 0 0 0.2 0.2 {}
+T {M1: 16 x 1u/0.4u, offset sigma 1.5 mV, its drain C sets noise 0.26 mV} 80 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=M2 l=0.4u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 90 0 0 {name=l5 lab=din}
 C {lab_pin.sym} 20 150 0 0 {name=l6 lab=cs}
@@ -32,7 +32,7 @@ C {lab_pin.sym} 20 210 0 0 {name=l9 lab=outn}
 C {lab_pin.sym} 20 270 0 0 {name=l10 lab=dip}
 C {lab_pin.sym} -20 240 0 0 {name=l11 lab=outp}
 C {lab_pin.sym} 20 240 0 0 {name=l12 lab=vss}
-T {M3: L 0.2u, sigma 4.4 mV over the pair's gain} 80 220 0 0 0.2 0.2 {}
+T {M3: 4u/0.2u, its 4.4 mV sigma over A0 of 4.3} 80 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=M4 l=0.2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 0 {name=l13 lab=outp}
 C {lab_pin.sym} 20 390 0 0 {name=l14 lab=din}
@@ -44,7 +44,7 @@ C {lab_pin.sym} 20 450 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 20 510 0 0 {name=l18 lab=outn}
 C {lab_pin.sym} -20 480 0 0 {name=l19 lab=outp}
 C {lab_pin.sym} 20 480 0 0 {name=l20 lab=vdd}
-T {M5: 4u, restores the high side in 0.3 ns} 80 460 0 0 0.2 0.2 {}
+T {M5: 4u/0.15u, t_dec 0.72 ns at 1 mV, ss_cold} 80 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M6 l=0.15u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 20 630 0 0 {name=l22 lab=outp}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 20 690 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 20 750 0 0 {name=l26 lab=outp}
 C {lab_pin.sym} -20 720 0 0 {name=l27 lab=clk}
 C {lab_pin.sym} 20 720 0 0 {name=l28 lab=vdd}
-T {M7: 1u, output back at vdd in 1 ns} 80 700 0 0 0.2 0.2 {}
+T {M7: 1u, outp at vdd within 1 ns of reset} 80 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 840 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 810 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 20 870 0 0 {name=l30 lab=outn}
@@ -68,7 +68,7 @@ C {lab_pin.sym} 20 930 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 20 990 0 0 {name=l34 lab=dip}
 C {lab_pin.sym} -20 960 0 0 {name=l35 lab=clk}
 C {lab_pin.sym} 20 960 0 0 {name=l36 lab=vdd}
-T {M9: 1u, dip back at vdd in 1 ns} 80 940 0 0 0.2 0.2 {}
+T {M9: 1u, dip at vdd within 1 ns of reset} 80 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1080 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1050 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 20 1110 0 0 {name=l38 lab=din}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 20 1170 0 0 {name=l41 lab=cs}
 C {lab_pin.sym} 20 1230 0 0 {name=l42 lab=vss}
 C {lab_pin.sym} -20 1200 0 0 {name=l43 lab=clk}
 C {lab_pin.sym} 20 1200 0 0 {name=l44 lab=vss}
-T {Mtail: 4u, t_dec 1 mV under 2.5 ns at ss_cold} 80 1180 0 0 0.2 0.2 {}
+T {Mtail: 4u, cs low 0.3 ns after clk rises} 80 1180 0 0 0.2 0.2 {}
 C {capa.sym} 700 0 0 0 {name=Cw_dip m=1 value=1f}
 C {lab_pin.sym} 700 -30 0 0 {name=l45 lab=dip}
 C {lab_pin.sym} 700 30 0 0 {name=l46 lab=vss}
@@ -96,4 +96,4 @@ C {lab_pin.sym} 1000 30 0 0 {name=l52 lab=vss}
 C {capa.sym} 1100 0 0 0 {name=Cw_cs m=1 value=1f}
 C {lab_pin.sym} 1100 -30 0 0 {name=l53 lab=cs}
 C {lab_pin.sym} 1100 30 0 0 {name=l54 lab=vss}
-T {wire loads: estimates} 700 -80 0 0 0.2 0.2 {}
+T {wire loads: estimates until drawn} 700 -80 0 0 0.2 0.2 {}

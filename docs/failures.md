@@ -44,3 +44,14 @@
 - The PMOS of the bit-8 low-half driver saw 1.33 V from drain to gate at tt. Cause: its gate swung
   to vdd from a kit inverter on vdd while a DAC move kicked its drain to -0.13 V. Fix: the 34
   pre-drivers run from vref, so the gate swings to the PMOS source.
+
+## Comparator and its logic
+
+- The decision bench found a trip shift of 0.8 mV between the two held bits in one mismatch sample,
+  and decisions near the trip point that did not follow the input monotonically. Cause: ngspice's
+  default reltol (1e-3) lets the integrated dip/din difference carry errors worth about 0.5 mV at
+  the input. Fix: reltol=1e-5 in the decision and kickback decks; the trip shift is now within the
+  bisection's 7 uV step, and reltol=1e-6 moves the trip point by less than 10 uV.
+- The kickback deck's operating point failed with the sampling switches open. Cause: floating top
+  plates and uncharged boot capacitors have no well-posed DC solution. Fix: the deck starts from
+  uic, and a first slot of seven clocks, without decisions, charges the boot capacitors.

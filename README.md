@@ -1,0 +1,68 @@
+# Tabnix
+
+Tabnix is a 10-bit, 2 MS/s fully differential SAR ADC for the I or Q baseband of a 2.4 GHz
+low-IF receiver, on IHP SG13G2 with sg13_lv devices only. It runs from the 1.2 V core supply
+(1.08 to 1.32 V, -40 to 85 C), takes a 28 MHz conversion clock (14 clocks a conversion) and a
+1.0 V reference, and has a 2.0 V differential full scale (1 LSB = 1.953 mV). Each side samples its
+input on the top plate of a split binary cap_cmim array through a bootstrapped switch. Inverters
+from the reference drive the bottom plates, and a StrongARM comparator decides. Dummy devices
+matched to the comparator's input pair are cross-coupled from each input to the opposite drain, so
+that the comparator's kickback onto the floating top plates is cancelled over corners.
+
+```
+ vinp --100R--[bootstrap]--+-- topp --------------+
+                           |                      |      +------------+       +---------------+
+                      [cdac P]<-- 17 bp_driver    +----->| comparator |------>| inverters, SR |--> cmp
+                           |      (from vref)     +----->| + MN1, MN2 |------>| latch, clkc   |
+ vinn --100R--[bootstrap]--+-- topn --------------+      +-----^------+       | gate          |
+                           |                                   |  clkc        +-------+-------+
+                      [cdac N]<-- 17 bp_driver                 +----------------------+
+                                                                                      ^ clk, cen
+ clk 28 MHz --> sar_ctrl (SystemVerilog) --> smp, cen, sp[8:0], sn[8:0] --> kit buffers
+                         |
+                         +--> dout[9:0], dvalid
+```
+
+## Results
+
+Every figure below is from `signoff run signoff/tabnix.toml` on the schematic, with estimated wire
+loads and sar_ctrl in d_cosim. No block is drawn yet, so no figure comes from an extracted layout.
+Rows that are not met are listed in `signoff/pending` with their best figure.
+
+RESULTS_TABLE
+
+## Setting up and running
+
+You need the tools of this machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, xschem,
+Verilator, Yosys, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command.
+Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN passed
+everything except the items in `signoff/pending`.
+
+Build the netlists and the d_cosim library, then convert the eight DC levels at typical and print
+the codes:
+
+```
+make run
+```
+
+Run the measurements' tests and the whole sign-off, as CI does:
+
+```
+make test
+```
+
+`.ci/run` installs what CI needs and calls `make test`.
+
+## Files
+
+| folder | contents |
+|---|---|
+| `xschem/` | leaf cells: `bootstrap`, `cdac` (written by `cdac_gen.py`), `bp_driver`, `comparator` with `sa_latch` |
+| `spice/` | `tabnix_analog.spice`, the analog top, and `cmp_logic.spice`, the comparator's kit-cell logic |
+| `rtl/` | `sar_ctrl.sv` and its d_cosim wrapper |
+| `benches/` | ngspice decks of the block benches |
+| `tabnix/` | Python measurements and the `convert` command |
+| `tests/` | pytest cases of the measurements |
+| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `docs/` | datasheet, review status and design failures |
+| `doc/` | the design review of the plan |
