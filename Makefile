@@ -8,7 +8,7 @@ COSIM := build/cosim/sar_ctrl_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists cosim run test pytest signoff clean
+.PHONY: all netlists cosim run test pytest signoff plots clean
 all: netlists cosim
 
 netlists: $(NETLISTS)
@@ -53,3 +53,8 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# datasheet plots and tables from the last sign-off run
+plots:
+	python3 docs/plots.py
+	python3 docs/results.py > docs/results.md

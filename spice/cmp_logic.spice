@@ -20,7 +20,8 @@ Xdone done doneb high valid clk vdd vss sg13g2_dlhr_1
 * clock gate: clk and cen and not done
 Xgate clkcb clk cen doneb vdd vss sg13g2_nand3_1
 
-* clkc driver for the tail and precharge gates
-Xdrive clkc clkcb vdd vss sg13g2_inv_4
+* clkc driver for the tail and precharge gates; inv_1, not inv_4: its slower
+* edges couple less through the precharge devices' Cgd into the latch nodes
+Xdrive clkc clkcb vdd vss sg13g2_inv_1
 
 .ends cmp_logic

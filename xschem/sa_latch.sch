@@ -81,6 +81,12 @@ C {lab_pin.sym} 20 1230 0 0 {name=l42 lab=vss}
 C {lab_pin.sym} -20 1200 0 0 {name=l43 lab=clk}
 C {lab_pin.sym} 20 1200 0 0 {name=l44 lab=vss}
 T {Mtail: 4u, cs low 0.3 ns after clk rises} 80 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=Meq l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1290 0 0 {name=l63 lab=outn}
+C {lab_pin.sym} 20 1350 0 0 {name=l64 lab=outp}
+C {lab_pin.sym} -20 1320 0 0 {name=l65 lab=clk}
+C {lab_pin.sym} 20 1320 0 0 {name=l66 lab=vdd}
+T {Meq: 1u, joins outp and outn in reset, so the rising side's charge is shared and the high side overshoots vdd 23 mV less at ff_hot} 80 1300 0 0 0.2 0.2 {}
 C {capa.sym} 700 0 0 0 {name=Cw_dip m=1 value=1f}
 C {lab_pin.sym} 700 -30 0 0 {name=l45 lab=dip}
 C {lab_pin.sym} 700 30 0 0 {name=l46 lab=vss}

@@ -29,7 +29,33 @@ Every figure below is from `signoff run signoff/tabnix.toml` on the schematic, w
 loads and sar_ctrl in d_cosim. No block is drawn yet, so no figure comes from an extracted layout.
 Rows that are not met are listed in `signoff/pending` with their best figure.
 
-RESULTS_TABLE
+Run: `signoff run signoff/tabnix.toml` of 2026-12-25, verdict SIGNOFF OPEN (not signed off). Every
+figure is from the schematic; "worst" is over the corners tt, ss_cold, ss_hot and ff_hot unless a
+corner is named.
+
+| row | limit | figure | where |
+|---|---|---|---|
+| levels_typical: eight DC levels, largest error from their fitted line | at most 2 LSB | 0.405 LSB | tt |
+| levels: the same at every corner | at most 3 LSB | 0.583 LSB | ff_hot |
+| power_analog: supply and reference power | at most 100 uW | 13.69 uW | tt |
+| kickback: residue T/2 after each decision | at most 0.6 mV | 0.0315 mV | ff_hot, vcm 0.55 V |
+| kickback_mismatch: the same over 10 mismatch samples | at most 0.6 mV | 0.00192 mV | tt |
+| decision_time at 1 mV overdrive | at most 5 ns | 0.765 ns | ss_cold, vcm 0.55 V |
+| noise, input-referred, .noise estimate | at most 0.5 mV | 0.230 mV | tt |
+| hold_margin (project row) | at least 10 ns | 17.06 ns | ss_hot |
+| hysteresis (project row) | at most 0.2 mV | 0.0073 mV | ff_hot |
+| offset_sigma (project row), 10 samples | at most 2.5 mV | 1.53 mV | tt |
+| parasitic (project row) | at most 6 % | 5.29 % | ff_hot |
+| kickback_bare (stretch, no neutralization) | at most 0.6 mV | 0.0241 mV | tt |
+| stress_convert (project row) | at most 1.32 V | 1.400 V, not met | ff_hot |
+| stress_bootstrap (project row) | at most 1.32 V | 1.354 V, not met | ff_hot |
+| residual_next (project row) | at most 0.05 mV | 0.0604 mV, not met | ff_hot, vcm 0.55 V |
+
+At tt the converter gives codes 43, 177, 311, 445, 578, 712, 846 and 980 for the eight levels from
+-7/8 to +7/8 of full scale (gain 1.045 from the top-plate parasitic). The rows of the model, the
+logic bench and the flow are not built yet and stand in `signoff/pending` with the three rows not
+met. Tables by corner: `docs/results.md`; datasheet: `docs/datasheet.md`; review status:
+`docs/design-review.md`.
 
 ## Setting up and running
 

@@ -32,6 +32,24 @@
   and 1.39 V across a device). Cause: fast edges from the kit buffer coupled through Cgd into small
   nodes. Fix: delay inverters removed, Mb2 driven from smpb, and Cs (31 fF) on smpb.
 
+- At ff_hot (vdd 1.32 V, equal to the stress limit) the bootstrap bench found 1.354 V on Mb1
+  from drain to gate. Cause: the 1 V, 0.1 ns input step in hold couples through M0's gate overlap
+  and takes the gate node 24 to 34 mV below vss while Mgc and Mb2 hold it. Attempts, none kept:
+  (1) Mgc 4u, Cs 65 fF, Cz and Czb 25 fF: 1.344 V, but the larger Mgc shares more of Cb's charge
+  and Ron at ss_cold rose from 129 to 140 ohm; (2) Mb1's gate on zb instead of the gate: with the
+  sizes of (1), 1.344 V, now set by smpb going below vss when the island latch flips and pulls it
+  through Cz; (3) the same with the first sizes: at ff_hot the island latch no longer flipped and
+  the switch never closed. The row stays open at 1.354 V (bootstrap bench, ff_hot).
+- At ff_hot the kickback bench found 0.0604 mV of residue just before the next decision at
+  vcm 0.55 V and 0.9 V overdrive (limit 0.05 mV). Cause: with no DAC move the plates hold the
+  inputs, so the off dummy joining the other input (0.1 V) to the plate leaks with Vgs = -0.1 V
+  at 85 C, about 0.8 nA, while M0 has no drain-source voltage. Attempts, none kept: (1) M0 and
+  Mdum at L = 0.15 um, W = 16 um: droop over 360 ns rose from 0.357 to 0.544 mV, since the kit's
+  lv NMOS leaks more at 0.15 um than at 0.13 um; (2) M0 and Mdum at W = 12 um: 0.0520 mV, still
+  over, with Ron at ss_cold scaled to about 150 ohm, the plan's limit; (3) the comparator with
+  Meq and the inv_1 clkc driver, which changed the figure by less than 0.0001 mV, so the
+  comparator's share is not the cause. The row stays open at 0.0604 mV (kickback, ff_hot).
+
 ## Converter top and control
 
 - The convert deck's operating point failed (gmin and source stepping, then the transient
@@ -55,3 +73,20 @@
 - The kickback deck's operating point failed with the sampling switches open. Cause: floating top
   plates and uncharged boot capacitors have no well-posed DC solution. Fix: the deck starts from
   uic, and a first slot of seven clocks, without decisions, charges the boot capacitors.
+- At ff_hot the convert and kickback benches found outp at 1.434 V, 0.114 V above vdd, which
+  equals the 1.32 V stress limit there. Cause: in reset, outn, dip, din and cs rise together in
+  about 0.15 ns and couple through M3's channel and the cross-coupled pair into outp, which only
+  M7 holds; at the clkc rise the precharge devices' Cgd push all four latch nodes 0.06 V over
+  vdd. Attempts on the kickback bench at ff_hot, vcm 0.55 V: (1) clkc driver inv_1 instead of
+  inv_4: 1.432 V; (2) Meq, a PMOS joining outp and outn in reset: 1.424 V; (3) both: 1.400 V,
+  kept, with decision time 0.765 ns at ss_cold and noise 0.230 mV at tt; (4) a second equalizer
+  between dip and din as well: 1.410 V, not kept. (5) Precharge devices and M11 on a copy of
+  clk delayed by two inverters inside the comparator, so the tail pulls the nodes down before the
+  precharge lets go: the latch nodes fell to 9 to 18 mV over vdd, but every clock node that an
+  inverter drives overshoots by its input step times Cgd over its load: clkc from the kit's
+  inv_1 31 to 38 mV over vdd (1.351 V on Mtail's gate already in the kept design), the delayed
+  clock 27 mV with 40 fF on it and 274 mV with long-channel delay inverters. Best worst node
+  1.359 V, for about 90 fJ more a decision, against a comparator energy budget already exceeded;
+  not kept. Any overshoot of a rail-held node fails at ff_hot, so the row stays open with its
+  best figure. (Runs of the kickback deck cut to 900 ns at ff_hot, vcm 0.55 V, all nodes of the
+  comparator saved.)
