@@ -160,12 +160,14 @@ foreach k 2 4 6 8
   echo "t_dec_{$k}_ns = $&tdecns"
   echo "decision_$k = $&dec"
 end
+* a wrong or missing decision prints half a period for both times, so both rows fail
 let tdns = 1e9*worst
 let offns = 1e9*slowest
-echo "clkc_off_ns = $&offns"
 if bad = 1
   let tdns = 1e9*$T/2
+  let offns = 1e9*$T/2
 end
+echo "clkc_off_ns = $&offns"
 echo "t_dec_ns = $&tdns"
 .endc
 .end

@@ -1,13 +1,13 @@
 """Comparator input-referred noise, an estimate from .noise at held integration levels."""
 
 import argparse
-import csv
 import math
 import os
 import sys
 
 import numpy as np
 
+from tabnix.tables import number, read_rows
 from tabnix.waves import read_wrdata
 
 LEVEL_FIELDS = ("t_int_s", "a0", "t_mid_s", "dcm_mid_v", "ocm_mid_v", "dcm_on_v", "ocm_on_v")
@@ -71,29 +71,11 @@ def estimate(integration, latch, t_int, a0):
 
 
 def _table(path, fields):
-    try:
-        with open(path, newline="") as handle:
-            rows = [row for row in csv.reader(handle) if row]
-    except OSError as error:
-        raise ValueError(f"cannot read {path}: {error}") from error
-    if not rows or tuple(name.strip() for name in rows[0]) != fields:
-        raise ValueError(f"{path}: header is not {','.join(fields)}")
+    """Rows of a bench table as dicts; every field a finite number but 'point'."""
     table = []
-    for row in rows[1:]:
-        if len(row) != len(fields):
-            raise ValueError(f"{path}: {len(row)} fields for {len(fields)}")
-        entry = {}
-        for name, text in zip(fields, row):
-            if name == "point":
-                entry[name] = text.strip()
-                continue
-            try:
-                entry[name] = float(text)
-            except ValueError:
-                raise ValueError(f"{path}: {name} {text!r} is not a number") from None
-            if not math.isfinite(entry[name]):
-                raise ValueError(f"{path}: {name} is not finite")
-        table.append(entry)
+    for line, row in enumerate(read_rows(path, fields), start=2):
+        table.append({name: text.strip() if name == "point" else number(text, f"{path}:{line}")
+                      for name, text in zip(fields, row)})
     if not table:
         raise ValueError(f"{path} holds no rows")
     return table

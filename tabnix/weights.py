@@ -1,13 +1,14 @@
 """CDAC bit steps, top-plate parasitic and held charge."""
 
 import argparse
-import csv
 import math
 import os
 import sys
 from dataclasses import dataclass
 
 import numpy as np
+
+from tabnix.tables import number, read_rows
 
 LSB_MV = 2000.0 / 1024
 UNITS = 512
@@ -33,45 +34,19 @@ def ideal_mv(bit, vref):
     return vref * 1e3 * 2**bit / UNITS
 
 
-def _number(text, where):
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise ValueError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{where}: {text!r} is not finite")
-    return value
-
-
-def _rows(path, fields):
-    try:
-        with open(path, newline="") as handle:
-            reader = csv.reader(handle)
-            header = next(reader, None)
-            rows = [row for row in reader if row]
-    except OSError as error:
-        raise ValueError(f"cannot read {path}: {error}") from error
-    if header is None or tuple(name.strip() for name in header) != fields:
-        raise ValueError(f"{path}: header {header} is not {','.join(fields)}")
-    for number, row in enumerate(rows, start=2):
-        if len(row) != len(fields):
-            raise ValueError(f"{path}:{number}: {len(row)} fields for {len(fields)}")
-    return rows
-
-
 def read_steps(path):
     """Steps by block, each block holding every bit in both directions once"""
     blocks = {}
-    for number, row in enumerate(_rows(path, STEP_FIELDS), start=2):
-        where = f"{path}:{number}"
+    for line, row in enumerate(read_rows(path, STEP_FIELDS), start=2):
+        where = f"{path}:{line}"
         direction = row[2].strip()
         if direction not in DIRECTIONS:
             raise ValueError(f"{where}: direction {direction!r}")
-        block = int(_number(row[0], where))
-        bit = int(_number(row[3], where))
+        block = int(number(row[0], where))
+        bit = int(number(row[3], where))
         if bit not in BITS:
             raise ValueError(f"{where}: bit {bit}")
-        step = Step(block, _number(row[1], where), direction, bit, *(_number(text, where) for text in row[4:]))
+        step = Step(block, number(row[1], where), direction, bit, *(number(text, where) for text in row[4:]))
         entries = blocks.setdefault(block, {})
         if (direction, bit) in entries:
             raise ValueError(f"{where}: bit {bit} direction {direction} twice in block {block}")
@@ -121,8 +96,8 @@ def line_error(inputs, held):
 
 def read_held(path, low=0.05, high=1.15, slack=0.02):
     """Inputs and held plate voltages of both sides, which must span low..high"""
-    table = np.array([[_number(text, f"{path}:{number}") for text in row]
-                      for number, row in enumerate(_rows(path, HELD_FIELDS), start=2)])
+    table = np.array([[number(text, f"{path}:{line}") for text in row]
+                      for line, row in enumerate(read_rows(path, HELD_FIELDS), start=2)])
     if len(table) < 3:
         raise ValueError(f"{path}: {len(table)} held samples, at least 3 needed")
     inputs = np.concatenate([table[:, 0], table[:, 2]])

@@ -53,19 +53,19 @@ C {lab_pin.sym} 20 770 0 0 {name=l25 lab=z}
 C {lab_pin.sym} 20 830 0 0 {name=l26 lab=cn}
 C {lab_pin.sym} -20 800 0 0 {name=l27 lab=zb}
 C {lab_pin.sym} 20 800 0 0 {name=l28 lab=cn}
-T {Mnz: island latch} 60 780 0 0 0.2 0.2 {}
+T {Mnz: island latch, 0.3u as Mpz, so the kicks flip it} 60 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 920 0 0 {name=Mpzb l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 890 0 0 {name=l29 lab=cp}
 C {lab_pin.sym} 20 950 0 0 {name=l30 lab=zb}
 C {lab_pin.sym} -20 920 0 0 {name=l31 lab=z}
 C {lab_pin.sym} 20 920 0 0 {name=l32 lab=cp}
-T {Mpzb: island latch} 60 900 0 0 0.2 0.2 {}
+T {Mpzb: island latch, 0.3u as Mpz} 60 900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=Mnzb l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 0 {name=l33 lab=zb}
 C {lab_pin.sym} 20 1070 0 0 {name=l34 lab=cn}
 C {lab_pin.sym} -20 1040 0 0 {name=l35 lab=z}
 C {lab_pin.sym} 20 1040 0 0 {name=l36 lab=cn}
-T {Mnzb: island latch} 60 1020 0 0 0.2 0.2 {}
+T {Mnzb: island latch, 0.3u as Mpz} 60 1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=Mb1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l37 lab=cp}
 C {lab_pin.sym} 920 30 0 0 {name=l38 lab=vdd}
@@ -83,13 +83,13 @@ C {lab_pin.sym} 920 250 0 0 {name=l45 lab=smpb}
 C {lab_pin.sym} 920 310 0 0 {name=l46 lab=vss}
 C {lab_pin.sym} 880 280 0 0 {name=l47 lab=smp}
 C {lab_pin.sym} 920 280 0 0 {name=l48 lab=vss}
-T {Mi1n: smp inverter for the z kick and Mb2} 960 260 0 0 0.2 0.2 {}
+T {Mi1n: smp inverter for the z kick and Mb2; 1u drives smpb's load: Cs, Cz and Mb2's gate, about 46 fF} 960 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=Mi1p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 370 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 920 430 0 0 {name=l50 lab=smpb}
 C {lab_pin.sym} 880 400 0 0 {name=l51 lab=smp}
 C {lab_pin.sym} 920 400 0 0 {name=l52 lab=vdd}
-T {Mi1p: smp inverter} 960 380 0 0 0.2 0.2 {}
+T {Mi1p: smp inverter; 2u, twice Mi1n for the PMOS's lower mobility, for rise and fall of smpb alike} 960 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1700 400 0 0 {name=Cs model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 370 0 0 {name=l53 lab=smpb}
 C {lab_pin.sym} 1700 430 0 0 {name=l54 lab=vss}
@@ -114,7 +114,7 @@ C {sg13g2_pr/isolbox.sym} 900 1100 0 0 {name=D1 model=isolbox l=8u w=6u spicepre
 C {lab_pin.sym} 900 1040 0 0 {name=l63 lab=cn}
 C {lab_pin.sym} 900 1100 0 0 {name=l64 lab=cp}
 C {lab_pin.sym} 900 1160 0 0 {name=l65 lab=vss}
-T {D1: isolated p-well on cn for M11, Mgc, Mnz, Mnzb; its n-well ring on cp} 960 1060 0 0 0.2 0.2 {}
+T {D1: isolated p-well on cn for M11, Mgc, Mnz, Mnzb; its n-well ring on cp; 8u x 6u, room for those four devices, its junction a load on cp and cn} 960 1060 0 0 0.2 0.2 {}
 C {capa.sym} 1700 0 0 0 {name=Ccp m=1 value=10f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} 1700 -30 0 0 {name=l66 lab=cp}
 C {lab_pin.sym} 1700 30 0 0 {name=l67 lab=vss}

@@ -20,7 +20,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=dip}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=cs}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=inp}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {M1: 16 x 1u/0.4u, offset sigma 1.5 mV, its drain C sets noise 0.26 mV} 80 -20 0 0 0.2 0.2 {}
+T {M1: 16 x 1u/0.4u: offset sigma 1.53 mV over 10 samples (limit 2.5), noise 0.230 mV at tt (limit 0.5), sign-off run of 2026-12-25} 80 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=M2 l=0.4u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 90 0 0 {name=l5 lab=din}
 C {lab_pin.sym} 20 150 0 0 {name=l6 lab=cs}
@@ -32,7 +32,7 @@ C {lab_pin.sym} 20 210 0 0 {name=l9 lab=outn}
 C {lab_pin.sym} 20 270 0 0 {name=l10 lab=dip}
 C {lab_pin.sym} -20 240 0 0 {name=l11 lab=outp}
 C {lab_pin.sym} 20 240 0 0 {name=l12 lab=vss}
-T {M3: 4u/0.2u, its 4.4 mV sigma over A0 of 4.3} 80 220 0 0 0.2 0.2 {}
+T {M3: 4u/0.2u, its 4.4 mV sigma divided by the integration gain A0 (3.8 at tt)} 80 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=M4 l=0.2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 0 {name=l13 lab=outp}
 C {lab_pin.sym} 20 390 0 0 {name=l14 lab=din}
@@ -44,7 +44,7 @@ C {lab_pin.sym} 20 450 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 20 510 0 0 {name=l18 lab=outn}
 C {lab_pin.sym} -20 480 0 0 {name=l19 lab=outp}
 C {lab_pin.sym} 20 480 0 0 {name=l20 lab=vdd}
-T {M5: 4u/0.15u, t_dec 0.72 ns at 1 mV, ss_cold} 80 460 0 0 0.2 0.2 {}
+T {M5: 4u/0.15u, t_dec 0.765 ns at 1 mV, ss_cold (limit 5 ns)} 80 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M6 l=0.15u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 20 630 0 0 {name=l22 lab=outp}
@@ -86,7 +86,7 @@ C {lab_pin.sym} 20 1290 0 0 {name=l63 lab=outn}
 C {lab_pin.sym} 20 1350 0 0 {name=l64 lab=outp}
 C {lab_pin.sym} -20 1320 0 0 {name=l65 lab=clk}
 C {lab_pin.sym} 20 1320 0 0 {name=l66 lab=vdd}
-T {Meq: 1u, joins outp and outn in reset, so the rising side's charge is shared and the high side overshoots vdd 23 mV less at ff_hot} 80 1300 0 0 0.2 0.2 {}
+T {Meq: 1u, joins outp and outn in reset, so the rising side's charge is shared: at ff_hot the high side overshoots vdd by 5 mV in reset, 112 mV without it} 80 1300 0 0 0.2 0.2 {}
 C {capa.sym} 700 0 0 0 {name=Cw_dip m=1 value=1f}
 C {lab_pin.sym} 700 -30 0 0 {name=l45 lab=dip}
 C {lab_pin.sym} 700 30 0 0 {name=l46 lab=vss}

@@ -42,6 +42,7 @@ corner is named.
 | kickback_mismatch: the same over 10 mismatch samples | at most 0.6 mV | 0.00192 mV | tt |
 | decision_time at 1 mV overdrive | at most 5 ns | 0.765 ns | ss_cold, vcm 0.55 V |
 | noise, input-referred, .noise estimate | at most 0.5 mV | 0.230 mV | tt |
+| clkc_off (project row): outputs parted to clkc falling | at most 1.5 ns | 0.66 ns | ss_cold |
 | hold_margin (project row) | at least 10 ns | 17.06 ns | ss_hot |
 | hysteresis (project row) | at most 0.2 mV | 0.0073 mV | ff_hot |
 | offset_sigma (project row), 10 samples | at most 2.5 mV | 1.53 mV | tt |

@@ -67,6 +67,7 @@ Worst over tt, ss_cold, ss_hot and ff_hot unless one corner is named.
 | gain of the eight levels (top-plate parasitic) | | 1.041 to 1.048 | ss to ff_hot |
 | supply and reference power | 100 uW at tt | 13.69 uW (16.02 uW at ff_hot) | tt |
 | comparator decision time, 1 mV beyond the trip point | 5 ns | 0.765 ns | ss_cold |
+| outputs parted to clkc falling (self-timed clock gate) | 1.5 ns | 0.66 ns | ss_cold |
 | comparator input noise (.noise estimate) | 0.5 mV | 0.230 mV | tt |
 | comparator offset sigma, 10 samples, no trim | 2.5 mV | 1.53 mV | tt |
 | kickback residue T/2 after a decision | 0.6 mV | 0.0315 mV | ff_hot |
@@ -104,13 +105,13 @@ thread a run.
 
 | bench | runs | seconds a run |
 |---|---|---|
-| convert | 4 | 791 (tt) to 914 (ff_hot) |
-| kickback | 25 | 158 to 234 |
-| decision | 25 | 107 to 170 |
-| dac_weights | 4 | 280 to 321 |
-| kickback_bare | 1 | 166 |
-| bootstrap | 4 | 10 to 15 |
-| noise | 3 | 8 to 10 |
+| convert | 4 | 785 to 859 |
+| kickback | 22 | 162 to 246 |
+| decision | 22 | 110 to 177 |
+| dac_weights | 4 | 263 to 315 |
+| kickback_bare | 1 | 136 |
+| bootstrap | 4 | 9 to 11 |
+| noise | 3 | 8 to 13 |
 
-The whole specification check took 1641 s on 8 cores. The benches start in the order of the
-specification's rows, so `convert` started 719 s into the run and set its end.
+The whole specification check took 1568 s on 8 cores. The benches start in the order of the
+specification's rows, so `convert` started 698 s into the run and set its end.

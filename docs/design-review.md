@@ -7,10 +7,10 @@ gives, for each finding, the run that shows it and its present state. Figures co
 
 | # | Finding | Shown by | Figure | State |
 |---|---|---|---|---|
-| R1 | First clkc before the switch opened | `convert`: project row `hold_margin`, smp falling at the switches to the first clkc rise, every conversion, at least 10 ns | 17.06 ns worst (ss_hot); 17.08 to 17.27 ns at the other corners | met |
+| R1 | First clkc before the switch opened | `convert`: project row `hold_margin`, from each switch's gate falling below both its channel terminals to the next clkc rise, every conversion and both switches, at least 10 ns | 17.06 ns worst (ss_hot); 17.08 to 17.27 ns at the other corners | met |
 | R2 | DAC reset with the switch closed | DAC reset at the rise of clock 13 with both switches open (`rtl/sar_ctrl.sv`); project rows `stress_convert` (`convert`, every device of the analog top) and `stress_bootstrap` (`bootstrap`), at most 1.32 V but the switch's gate to bulk while on (`tests/test_stress.py`) | convert 1.158 to 1.284 V at ss and tt, 1.400 V at ff_hot (outp over vdd at the clkc rise); bootstrap 1.131 to 1.234 V, 1.354 V at ff_hot (Mb1) | open at ff_hot, where vdd equals the limit: listed in `signoff/pending`, attempts in the design failures |
 | R3 | Residue adding into later decisions | `kickback`: project row `residual_next`, the residue just before the next decision, every overdrive, at most 0.05 mV; M11 precharges the common source | 0.0022 to 0.0032 mV at tt and ss; 0.0604 mV at ff_hot, vcm 0.55 V | open at ff_hot: listed in `signoff/pending` |
-| R4 | Kickback read while the reset was under way | `kickback`: the decision instant is the outputs 50 % apart; residue read T/2 later and just before the next clkc; a decision that never parts fails the run (`tests/test_kickback.py`) | clkc falls 0.28 to 0.66 ns after the outputs part (decision bench, ff_hot to ss_cold; limit 1.5 ns) | done |
+| R4 | Kickback read while the reset was under way | `kickback`: the decision instant is the outputs 50 % apart; residue read T/2 later and just before the next clkc; a decision that never parts fails the run (`tests/test_kickback.py`). `decision`: project row `clkc_off`, outputs parted to clkc falling, at most 1.5 ns | clkc falls 0.28 ns (ff_hot) to 0.66 ns (ss_cold) after the outputs part | met |
 | R5 | Kickback bench stopped at 100 mV | `kickback`: 1, 10, 100 mV, 0.3, 0.6, 0.9 V of both signs, three decisions each, at vcm 0.55, 0.60 and 0.65 V; table of every decision in `kickback_table.csv` | worst overdrive 0.9 V at every corner | done |
 | R6 | Model without the top-plate parasitic | `dac_weights`: steps on the loaded plate with the held charge; project row `parasitic`, `p_pct` at most 6 % | 4.37 % (ss_cold) to 5.29 % (ff_hot) | bench done; the model part comes with the model |
 | R7 | DNL from the -1 dBFS record | code-density record of the model | none | not built: the model comes next |
@@ -18,5 +18,5 @@ gives, for each finding, the run that shows it and its present state. Figures co
 | R9 | Decision bench without the trip point | `decision`: the trip point is found first by bisection with each held previous decision, then trip plus and minus 1 mV of both signs, polarity checked; project row `offset_sigma` over 10 mismatch samples | t_dec 0.29 ns (ff_hot) to 0.76 ns (ss_cold), limit 5 ns; offset sigma 1.53 mV, limit 2.5 mV | met |
 | R10 | Noise at a chance operating point | `noise`: latch nodes held at their mid-integration levels from a transient of the same deck; a transient-fallback operating point fails the run (`tests/test_noise.py`) | 0.230 mV at tt, limit 0.5 mV | met |
 | R11 | Logic power budget | flow `power_uw`; sar_ctrl has 26 flip-flops (`tests/test_logic_size.py`, Yosys) | 26 flip-flops | flop count done; flow not built |
-| R12 | CI time | one transient a run; the bare latch at tt only; bench times in the datasheet. `convert` is listed first in the configuration, but signoff starts benches in the order of the specification's rows, so it starts after the comparator benches | whole `signoff run` 1641 s on 8 cores, one thread a run | within 30 minutes for now; the model, flow and faults still to come must fit in what is left |
+| R12 | CI time | one transient a run; the bare latch at tt only; bench times in the datasheet. `convert` is listed first in the configuration, but signoff starts benches in the order of the specification's rows, so it starts after the comparator benches | whole `signoff run` 1568 s on 8 cores, one thread a run | within 30 minutes for now; the model, flow and faults still to come must fit in what is left |
 | S1 | One averaged step a bit | `dac_weights` prints `step_p8` to `step_p0` and `step_n8` to `step_n0`, each measured in its own direction (`tests/test_weights.py`, unequal steps in both orders) | bit 8: 244.338 and 244.339 LSB at tt (no mismatch in the schematic) | bench done; the model must apply the step that sp[k] or sn[k] selects: listed under `model` in `signoff/pending` |

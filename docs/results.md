@@ -18,6 +18,7 @@ input common modes or mismatch samples, the cell gives the worst of them.
 | stress_convert | V | 1.284 | 1.21 | 1.158 | 1.4 |
 | stress_bootstrap | V | 1.234 | 1.131 | 1.141 | 1.354 |
 | residual_next | mV | 0.00252 | 0.00324 | 0.00224 | 0.06043 |
+| clkc_off | ns | 0.401 | 0.6579 | 0.6436 | 0.2826 |
 | hysteresis | mV | 0 | 0 | 0 | 0.007324 |
 | offset_sigma | mV | 1.534 |  |  |  |
 | parasitic | % | 4.782 | 4.365 | 4.367 | 5.29 |
