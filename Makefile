@@ -8,8 +8,13 @@ COSIM := build/cosim/sar_ctrl_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists cosim run test pytest signoff plots clean
-all: netlists cosim
+.PHONY: all netlists cosim layout run test pytest signoff crossings plots clean
+all: netlists cosim layout
+
+# each drawn block adds its own rules and appends itself to LAYOUTS
+LAYOUTS :=
+include $(wildcard layout/*.mk)
+layout: $(LAYOUTS)
 
 netlists: $(NETLISTS)
 
@@ -53,6 +58,10 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# shortest block benches at the crossings of the ranges, outside CI
+crossings: all
+	python3 -m tabnix.crossings
 
 # datasheet plots and tables from the last sign-off run
 plots:

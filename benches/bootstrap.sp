@@ -4,7 +4,7 @@ Bootstrapped switches from power-up on the CDAC top plates
 .param vcm=0.6
 .param period=500n
 .param track=107n
-.param first=400n
+.param first=46n
 .param edge=100p
 
 * supplies ramp up from zero, so every capacitor starts discharged
@@ -13,23 +13,24 @@ Vddp vddp 0 pwl(0 0 10n {vdd})
 Vddn vddn 0 pwl(0 0 10n {vdd})
 Vref vref 0 pwl(0 0 10n {vref})
 
-* sampling clock: tracks 107 ns of each 500 ns, first track at 400 ns
+* sampling clock: tracks 107 ns of each 500 ns; the first track opens 36 ns
+* after the supply ramp, as it does in the converter
 Vsmp smpin 0 pulse(0 {vdd} {first} {edge} {edge} {track-edge} {period})
 Xsmp1 smpa smpin vdd 0 sg13g2_buf_2
 Xsmp2 smpk smpa vdd 0 sg13g2_buf_8
 
 * input levels of P, one a conversion; each track starts 10 mV off and
 * steps onto the level at 30 ns for the on-resistance
-Vinp srcp 0 pwl(0 0 10n 1.09 430n 1.09 430.1n 1.1
-+ 898n 1.1 898.1n 0.11 930n 0.11 930.1n 0.1
-+ 1398n 0.1 1398.1n 1.09 1430n 1.09 1430.1n 1.1
-+ 1898n 1.1 1898.1n 0.36 1930n 0.36 1930.1n 0.35
-+ 2398n 0.35 2398.1n 0.84 2430n 0.84 2430.1n 0.85
-+ 2898n 0.85 2898.1n 0.59 2930n 0.59 2930.1n 0.6
-+ 3398n 0.6 3398.1n 0.235 3430n 0.235 3430.1n 0.225
-+ 3898n 0.225 3898.1n 0.965 3930n 0.965 3930.1n 0.975
-+ 4398n 0.975 4398.1n 0.485 4430n 0.485 4430.1n 0.475
-+ 4898n 0.475 4898.1n 0.715 4930n 0.715 4930.1n 0.725)
+Vinp srcp 0 pwl(0 0 10n 1.09 76n 1.09 76.1n 1.1
++ 544n 1.1 544.1n 0.11 576n 0.11 576.1n 0.1
++ 1044n 0.1 1044.1n 1.09 1076n 1.09 1076.1n 1.1
++ 1544n 1.1 1544.1n 0.36 1576n 0.36 1576.1n 0.35
++ 2044n 0.35 2044.1n 0.84 2076n 0.84 2076.1n 0.85
++ 2544n 0.85 2544.1n 0.59 2576n 0.59 2576.1n 0.6
++ 3044n 0.6 3044.1n 0.235 3076n 0.235 3076.1n 0.225
++ 3544n 0.225 3544.1n 0.965 3576n 0.965 3576.1n 0.975
++ 4044n 0.975 4044.1n 0.485 4076n 0.485 4076.1n 0.475
++ 4544n 0.475 4544.1n 0.715 4576n 0.715 4576.1n 0.725)
 Binn srcn 0 v = time < 10n ? (2*vcm - 1.09)*time/10n : 2*vcm - v(srcp)
 Rinp srcp vinp 100
 Rinn srcn vinn 100
@@ -37,6 +38,10 @@ Rinn srcn vinn 100
 * switches, each with the other input on its dummy; ammeters on the plates
 Xbootp vinp outp vinn smpk vddp 0 bootstrap
 Xbootn vinn outn vinp smpk vddn 0 bootstrap
+* each isolated p-well's two junctions, which Magic does not extract: the kit's isolbox
+* at the drawn deep n-well's size, which layout/bootstrap.tcl prints
+Xwellp xbootp.cn xbootp.cp 0 isolbox l=14.15u w=8.2u
+Xwelln xbootn.cn xbootn.cp 0 isolbox l=14.15u w=8.2u
 Vmp outp topp 0
 Vmn outn topn 0
 
@@ -52,7 +57,7 @@ save v(srcp) v(srcn) v(vinp) v(vinn) v(outp) v(outn) v(topp) v(topn) v(smpk) v(v
 + i(vmp) i(vmn) i(vddp) i(vddn)
 + v(xbootp.gate) v(xbootp.cp) v(xbootp.cn) v(xbootp.z) v(xbootp.smpb) v(xbootp.zb)
 + v(xbootn.gate) v(xbootn.cp) v(xbootn.cn) v(xbootn.z) v(xbootn.smpb) v(xbootn.zb)
-tran 20p 5.4u 0 1n
+tran 20p 5.05u 0 1n
 
 * node voltages of both switches for the terminal-stress measurement
 write stress.raw v(vinp) v(vinn) v(outp) v(outn) v(smpk) v(vddp) v(vddn)
@@ -71,7 +76,7 @@ let droop = 0
 let first = 0
 let k = 0
 while k < 10
-  let t0 = 400e-9 + k*500e-9
+  let t0 = 46e-9 + k*500e-9
   let ta = t0 + 30.4e-9
   let t85 = t0 + 85e-9
   let tend = t0 + 107e-9
@@ -109,8 +114,8 @@ while k < 10
 end
 
 * supply power of each switch over five steady conversions
-meas tran iddp avg i(vddp) from=1.4u to=3.9u
-meas tran iddn avg i(vddn) from=1.4u to=3.9u
+meas tran iddp avg i(vddp) from=1.046u to=3.546u
+meas tran iddn avg i(vddn) from=1.046u to=3.546u
 let ibig = (abs(iddp) + abs(iddn) + abs(abs(iddp) - abs(iddn)))/2
 let power = ibig*v(vddp)[length(v(vddp))-1]*1e6
 

@@ -1,6 +1,8 @@
 """Datasheet plots from a sign-off run (python3 docs/plots.py [RUN_FOLDER])."""
 
 import csv
+import math
+import os
 import sys
 from pathlib import Path
 
@@ -61,13 +63,67 @@ def levels(spec):
     figure.savefig(HERE / "levels.png")
 
 
+def run_figures(path):
+    """Figures a deck printed as 'name = number'."""
+    if not path.is_file():
+        raise SystemExit(f"plots: {path} is missing")
+    found = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name.isidentifier():
+            found[name] = float(value)
+    return found
+
+
+def decision(spec):
+    """Decision time against ln(1/Vid) from the sweep bench at tt."""
+    printed = run_figures(spec / "decision_sweep" / "tt_vcm_0.6" / "run.log")
+    runs = sorted(int(name.split("_")[1]) for name in printed if name.startswith("od_") and name.endswith("_mv"))
+    if not runs:
+        raise SystemExit("plots: the decision sweep printed no overdrive")
+    overdrive = [printed[f"od_{run}_mv"] * 1e-3 for run in runs]
+    tdec = [printed[f"t_dec_{run}_ns"] for run in runs]
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axes.plot([math.log(1 / vid) for vid in overdrive], tdec, "o-", markersize=4, label="tt, 0.60 V, extracted")
+    for vid, time in zip(overdrive, tdec):
+        axes.annotate(f"{vid * 1e3:g} mV", (math.log(1 / vid), time), fontsize=6,
+                      textcoords="offset points", xytext=(3, -8))
+    axes.set_xlabel("ln(1/Vid), Vid in V beyond the trip point")
+    axes.set_ylabel("decision time (ns)")
+    axes.legend(fontsize=7)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(HERE / "decision.png")
+
+
+def layouts(root):
+    """Pictures of the drawn blocks, rendered by KLayout with the kit's layer colours."""
+    import klayout.lay as lay
+
+    colours = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+    for cell in ("comparator", "bootstrap"):
+        gds = root / "build/layout" / f"{cell}.gds"
+        if not gds.is_file():
+            raise SystemExit(f"plots: {gds} is missing (make layout)")
+        view = lay.LayoutView()
+        view.load_layout(str(gds), True)
+        view.load_layer_props(str(colours))
+        view.set_config("background-color", "#ffffff")
+        view.max_hier()
+        view.zoom_fit()
+        view.save_image(str(HERE / f"{cell}_layout.png"), 900, 600)
+
+
 def main():
     run = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE.parent / "build/signoff/tabnix"
     spec = run / "spec"
     print(f"plots: reading {spec}")
     kickback(spec)
     levels(spec)
-    print(f"plots: wrote {HERE / 'kickback.png'} and {HERE / 'levels.png'}")
+    decision(spec)
+    layouts(HERE.parent)
+    print("plots: wrote kickback.png, levels.png, decision.png, comparator_layout.png and "
+          f"bootstrap_layout.png in {HERE}")
 
 
 if __name__ == "__main__":

@@ -17,8 +17,9 @@ module sar_ctrl (
   localparam logic [3:0] LastClock = 4'd13;
 
   logic [3:0] count;
-  logic [9:0] result;
-  logic [8:0] moved;
+  logic [8:0] p_higher;
+  logic [8:0] n_higher;
+  logic       last_bit;
   logic       dac_reset;
 
   // clock count, one conversion every 14 clocks
@@ -28,11 +29,11 @@ module sar_ctrl (
     else count <= count + 4'd1;
   end
 
-  // Strobe the result for the clock after the last decision. moved[0] is set
-  // only by a conversion, so no strobe follows reset.
+  // Strobe the result for the clock after the last decision. Bit 0's halves
+  // move only in a conversion, so no strobe follows reset.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) dvalid <= 1'b0;
-    else dvalid <= (count == LastClock - 4'd1) && moved[0];
+    else dvalid <= (count == LastClock - 4'd1) && (p_higher[0] || n_higher[0]);
   end
 
   // sampling window and decision window, both moved on the falling edge
@@ -48,29 +49,39 @@ module sar_ctrl (
     end
   end
 
-  // Each result bit is written only at the fall after its own decision, so a
-  // synthesised netlist gates its clock there; bit 9 is decided at the rise of 3.
+  // One flop a half pair: bit k's P or N flop is set at the fall after
+  // decision k+1, and both clear at the fall of 0, once dvalid has ended.
+  // Each flop is clocked only at those two falls, so a synthesised netlist
+  // gates its clock there.
   always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) result <= '0;
-    else
-      for (int bit_index = 0; bit_index < 10; bit_index++)
-        if (count == 4'(12 - bit_index)) result[bit_index] <= cmp;
-  end
-
-  // bit k's halves move after decision k+1; cleared once the switches have opened
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) moved <= '0;
-    else if (count == LastClock) moved <= '0;
-    else
+    if (!rst_n) begin
+      p_higher <= '0;
+      n_higher <= '0;
+    end else if (count == 4'd0) begin
+      p_higher <= '0;
+      n_higher <= '0;
+    end else begin
       for (int bit_index = 0; bit_index < 9; bit_index++)
-        if (count == 4'(11 - bit_index)) moved[bit_index] <= 1'b1;
+        if (count == 4'(11 - bit_index)) begin
+          p_higher[bit_index] <= cmp;
+          n_higher[bit_index] <= !cmp;
+        end
+    end
   end
 
-  // The DAC returns to its reset pattern at the rise of 13, half a clock before
-  // the moved flags clear, so the reset is decoded from the count.
-  assign dac_reset = (count == LastClock);
-  assign sp = moved & result[9:1] & {9{~dac_reset}};
-  assign sn = moved & ~result[9:1] & {9{~dac_reset}};
-  assign dout = result;
+  // the last decision moves nothing and is only stored
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) last_bit <= 1'b0;
+    else if (count == 4'd12) last_bit <= cmp;
+  end
+
+  // The DAC returns to its reset pattern at the rise of 13, when dvalid rises,
+  // and stays there while the switches track. dvalid and smp are flops and
+  // overlap at the fall of 13, so the gate below sees one input change at a
+  // time and the drivers see no pulse.
+  assign dac_reset = dvalid | smp;
+  assign sp = p_higher & {9{~dac_reset}};
+  assign sn = n_higher & {9{~dac_reset}};
+  assign dout = {p_higher, last_bit};
 
 endmodule

@@ -75,20 +75,24 @@ Xglp1 glp1 sn1 vref vss sg13g2_inv_1
 * Load a half: 5.15 fF a unit plus its estimated wire, taken whole (the series
 * top plate would lower it). Sized for R_on*C <= 1 ns at ss_cold with 30 %
 * margin: NMOS 0.86 kOhm um at 1.08 V gate drive, PMOS 2.8 kOhm um at 1.0 V
-* from vref, both at 10 mV across. Below: load, R_on and tau of NMOS/PMOS.
+* from vref, both at 10 mV across. Bits 8 to 5 are twice that size: a track
+* that opens onto a plate 0.95 V away (after an over-range input) drives the
+* array's charge through the bottom plates, and at the settling size the bit-8
+* low half went to -0.38 V at tt, 1.38 V across its PMOS (convert, tt).
+* Below: load, R_on and tau of NMOS/PMOS.
 * P side
-* bit 8: 742 fF, R_on 0.86k/0.94k, tau 0.64/0.70 ns
-Xbhp8 ghp8 bhp8 vref vss bp_driver wn=1u wp=3u ng=2
-Xblp8 glp8 blp8 vref vss bp_driver wn=1u wp=3u ng=2
-* bit 7: 374 fF, R_on 1.7k/1.9k, tau 0.65/0.70 ns
-Xbhp7 ghp7 bhp7 vref vss bp_driver wn=0.5u wp=1.5u ng=1
-Xblp7 glp7 blp7 vref vss bp_driver wn=0.5u wp=1.5u ng=1
-* bit 6: 190 fF, R_on 3.2k/3.5k, tau 0.60/0.67 ns
-Xbhp6 ghp6 bhp6 vref vss bp_driver wn=0.3u wp=0.8u ng=1
-Xblp6 glp6 blp6 vref vss bp_driver wn=0.3u wp=0.8u ng=1
-* bit 5: 98 fF, R_on 3.6k/6.8k, tau 0.35/0.67 ns
-Xbhp5 ghp5 bhp5 vref vss bp_driver wn=0.15u wp=0.4u ng=1
-Xblp5 glp5 blp5 vref vss bp_driver wn=0.15u wp=0.4u ng=1
+* bit 8: 742 fF, R_on 0.43k/0.47k, tau 0.32/0.35 ns
+Xbhp8 ghp8 bhp8 vref vss bp_driver wn=2u wp=6u ng=4
+Xblp8 glp8 blp8 vref vss bp_driver wn=2u wp=6u ng=4
+* bit 7: 374 fF, R_on 0.86k/0.94k, tau 0.32/0.35 ns
+Xbhp7 ghp7 bhp7 vref vss bp_driver wn=1u wp=3u ng=2
+Xblp7 glp7 blp7 vref vss bp_driver wn=1u wp=3u ng=2
+* bit 6: 190 fF, R_on 1.6k/1.75k, tau 0.30/0.33 ns
+Xbhp6 ghp6 bhp6 vref vss bp_driver wn=0.6u wp=1.6u ng=2
+Xblp6 glp6 blp6 vref vss bp_driver wn=0.6u wp=1.6u ng=2
+* bit 5: 98 fF, R_on 1.8k/3.4k, tau 0.18/0.33 ns
+Xbhp5 ghp5 bhp5 vref vss bp_driver wn=0.3u wp=0.8u ng=1
+Xblp5 glp5 blp5 vref vss bp_driver wn=0.3u wp=0.8u ng=1
 * bit 4: 52 fF, least size, tau 0.19/0.54 ns
 Xbhp4 ghp4 bhp4 vref vss bp_driver wn=0.15u wp=0.15u ng=1
 Xblp4 glp4 blp4 vref vss bp_driver wn=0.15u wp=0.15u ng=1
@@ -105,18 +109,18 @@ Xblp1 glp1 blp1 vref vss bp_driver wn=0.15u wp=0.15u ng=1
 Xb0p gb0p b0p vref vss bp_driver wn=0.15u wp=0.15u ng=1
 
 * N side
-* bit 8: 742 fF, R_on 0.86k/0.94k, tau 0.64/0.70 ns
-Xbhn8 ghn8 bhn8 vref vss bp_driver wn=1u wp=3u ng=2
-Xbln8 gln8 bln8 vref vss bp_driver wn=1u wp=3u ng=2
-* bit 7: 374 fF, R_on 1.7k/1.9k, tau 0.65/0.70 ns
-Xbhn7 ghn7 bhn7 vref vss bp_driver wn=0.5u wp=1.5u ng=1
-Xbln7 gln7 bln7 vref vss bp_driver wn=0.5u wp=1.5u ng=1
-* bit 6: 190 fF, R_on 3.2k/3.5k, tau 0.60/0.67 ns
-Xbhn6 ghn6 bhn6 vref vss bp_driver wn=0.3u wp=0.8u ng=1
-Xbln6 gln6 bln6 vref vss bp_driver wn=0.3u wp=0.8u ng=1
-* bit 5: 98 fF, R_on 3.6k/6.8k, tau 0.35/0.67 ns
-Xbhn5 ghn5 bhn5 vref vss bp_driver wn=0.15u wp=0.4u ng=1
-Xbln5 gln5 bln5 vref vss bp_driver wn=0.15u wp=0.4u ng=1
+* bit 8: 742 fF, R_on 0.43k/0.47k, tau 0.32/0.35 ns
+Xbhn8 ghn8 bhn8 vref vss bp_driver wn=2u wp=6u ng=4
+Xbln8 gln8 bln8 vref vss bp_driver wn=2u wp=6u ng=4
+* bit 7: 374 fF, R_on 0.86k/0.94k, tau 0.32/0.35 ns
+Xbhn7 ghn7 bhn7 vref vss bp_driver wn=1u wp=3u ng=2
+Xbln7 gln7 bln7 vref vss bp_driver wn=1u wp=3u ng=2
+* bit 6: 190 fF, R_on 1.6k/1.75k, tau 0.30/0.33 ns
+Xbhn6 ghn6 bhn6 vref vss bp_driver wn=0.6u wp=1.6u ng=2
+Xbln6 gln6 bln6 vref vss bp_driver wn=0.6u wp=1.6u ng=2
+* bit 5: 98 fF, R_on 1.8k/3.4k, tau 0.18/0.33 ns
+Xbhn5 ghn5 bhn5 vref vss bp_driver wn=0.3u wp=0.8u ng=1
+Xbln5 gln5 bln5 vref vss bp_driver wn=0.3u wp=0.8u ng=1
 * bit 4: 52 fF, least size, tau 0.19/0.54 ns
 Xbhn4 ghn4 bhn4 vref vss bp_driver wn=0.15u wp=0.15u ng=1
 Xbln4 gln4 bln4 vref vss bp_driver wn=0.15u wp=0.15u ng=1

@@ -22,13 +22,14 @@ VCM = 0.6
 FULL_SCALE_V = 1.0
 LSB_V = 2 * FULL_SCALE_V / 1024
 LEVELS = [share / 8 for share in (-7, -5, -3, -1, 1, 3, 5, 7)]
-WARMUP = 1
+OVER_RANGE = 1.02
+TAIL_S = 25e-9
 SAMPLE_AFTER_VALID_S = 5e-9
 SOURCE_OHM = 100
 REFERENCE_OHM = 10
 STEP_S = 0.1e-9
 # the switch's gate to bulk is exempt from the stress limit while its channel is on
-EXEMPT = ("xanalog.xbootp.xm0:g-b:on=0.1", "xanalog.xbootn.xm0:g-b:on=0.1")
+EXEMPT = ("g=xanalog.xbootp.gate,b=0:g-b:on=0.1", "g=xanalog.xbootn.gate,b=0:g-b:on=0.1")
 
 # d_cosim output vector, outputs[30] first
 OUTPUTS = (
@@ -61,14 +62,23 @@ def rise_time(index):
 
 
 def conversions():
-    """Differential input of each conversion, warm-up first."""
-    return [LEVELS[0]] * WARMUP + LEVELS
+    """Differential input of each conversion, as a share of full scale.
+
+    The first conversion after power-up repeats the first level and is judged
+    against it. The last one lies beyond full scale: its code must saturate, and
+    the DAC reset after it kicks the bottom plates hardest.
+    """
+    return [LEVELS[0]] + LEVELS + [OVER_RANGE]
 
 
 def input_pwl(sign):
-    """PWL points of one input: each level set just after its track window opens."""
+    """PWL points of one input: each level set just after its track window opens.
+
+    After the over-range conversion the next track opens onto the first level,
+    the largest step the plates take.
+    """
     points = []
-    for index, level in enumerate(conversions()):
+    for index, level in enumerate(conversions() + [LEVELS[0]]):
         value = VCM + sign * level * FULL_SCALE_V / 2
         if index == 0:
             points.append((0.0, value))
@@ -80,8 +90,8 @@ def input_pwl(sign):
 
 
 def stop_time():
-    """End of the transient: just after the last result is sampled."""
-    return rise_time(CLOCKS * len(conversions())) + SAMPLE_AFTER_VALID_S + 2e-9
+    """End of the transient: the next track has taken the step back from over-range."""
+    return rise_time(CLOCKS * len(conversions())) + PERIOD_S / 2 + TAIL_S
 
 
 def deck(header, netlist, cosim, stdcells, logic, nodes=()):
@@ -89,7 +99,7 @@ def deck(header, netlist, cosim, stdcells, logic, nodes=()):
     names = " ".join(OUTPUTS)
     probes = " ".join([PROBES.get(name, f"v({name})") for name in WAVES] + [f"v({node})" for node in nodes])
     saves = probes
-    return f"""* Tabnix convert: eight DC levels after a warm-up conversion
+    return f"""* Tabnix convert: a first conversion, eight DC levels and one beyond full scale
 .include {header}
 .include {netlist}
 .include {stdcells}
@@ -110,10 +120,12 @@ vinn innsrc 0 pwl({input_pwl(-1)})
 rinp inpsrc inp {SOURCE_OHM}
 rinn innsrc inn {SOURCE_OHM}
 
-* clock and reset
+* clock and power-on reset
 vclk clksrc 0 pulse(0 {{vdd}} {FIRST_RISE_S - EDGE_S / 2:.4e} {EDGE_S:.1e} {EDGE_S:.1e} {PERIOD_S / 2 - EDGE_S:.5e} {PERIOD_S:.5e})
 rclk clksrc clk {SOURCE_OHM}
-vrst rst 0 pwl(0 0 5n 0 5.1n {{vdd}})
+* rst_n follows the supply up, then falls: d_cosim runs the logic by events,
+* so a reset held low from time zero never reaches the flops.
+vrst rst 0 pwl(0 0 2n {{vdd}} 3n {{vdd}} 3.1n 0 5n 0 5.1n {{vdd}})
 
 * control logic in d_cosim
 abridge [cmp rst clk] [cmp_d rst_d clk_d] inbridge
@@ -216,19 +228,27 @@ def devices_of(deck_text, included):
     return devices
 
 
-def measure(time, waves, vdd, vref):
-    """Figures of one convert run."""
-    rises, codes = codes_at_valid(time, waves, vdd)
+def split_codes(codes):
+    """The first conversion's code, the eight levels' codes and the over-range code."""
     expected = len(conversions())
     if len(codes) != expected:
         raise ValueError(f"{len(codes)} results for {expected} conversions")
-    codes = codes[WARMUP:]
+    return codes[0], list(codes[1:-1]), codes[-1]
+
+
+def measure(time, waves, vdd, vref):
+    """Figures of one convert run."""
+    rises, codes = codes_at_valid(time, waves, vdd)
+    first, codes, over = split_codes(codes)
     fit = fit_levels([level * FULL_SCALE_V for level in LEVELS], codes, LSB_V)
-    start = rise_time(CLOCKS * WARMUP)
+    start = rise_time(CLOCKS)
     stop = start + CLOCKS * len(LEVELS) * PERIOD_S
     power = average_power(time, [waves["ivdd"], waves["ivref"]], [vdd, vref], start, stop)
     return {
         "codes": codes,
+        "first_code": first,
+        "first_diff_lsb": abs(first - codes[0]),
+        "over_code": over,
         "fit": fit,
         "power_uw": power * 1e6,
         "hold_margin_ns": min(hold_margins(time, waves, vdd)) * 1e9,
@@ -268,6 +288,9 @@ def run(folder, header, netlist, cosim, vdd, vref, logic):
     figures = measure(time, waves, vdd, vref)
     voltages = {node: waves[f"node:{node}"] for node in nodes}
     exemptions = [stress.parse_exemption(item) for item in EXEMPT]
+    for exemption in exemptions:
+        if not any(exemption.matches(device) for device in devices):
+            raise ValueError(f"exemption {exemption.pattern} matches no device")
     worst = stress.worst_stress(devices, time, voltages, exemptions)
     print(f"convert: worst stress {worst.volts:.3f} V on {worst.device} {worst.pair} at "
           f"{worst.time_s * 1e9:.2f} ns, {len(devices)} devices", file=sys.stderr)
@@ -296,6 +319,9 @@ def main(argv=None):
     print(f"offset_lsb = {fit.offset_lsb:.3f}")
     for index, code in enumerate(figures["codes"]):
         print(f"code{index} = {code}")
+    print(f"first_code = {figures['first_code']}")
+    print(f"first_diff_lsb = {figures['first_diff_lsb']}")
+    print(f"over_code = {figures['over_code']}")
     print(f"power_uw = {figures['power_uw']:.2f}")
     print(f"hold_margin_ns = {figures['hold_margin_ns']:.3f}")
     print(f"stress_v = {figures['stress_v']:.3f}")

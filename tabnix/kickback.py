@@ -11,6 +11,10 @@ from tabnix.waves import crossings, read_wrdata, value_at
 
 VECTORS = ("topp", "topn", "outp", "outn", "clkc")
 BEFORE_S = 0.2e-9
+# peak plate excursion: within this time of each clkc rise, at small overdrives only
+PEAK_WINDOW_S = 3e-9
+# the 1 mV and 10 mV overdrives; the next one is 100 mV
+SMALL_MV = 20.0
 
 
 @dataclass
@@ -20,14 +24,24 @@ class Decision:
     overdrive_mv: float
     residual_mv: float
     residual_next_mv: float
+    peak_mv: float
+
+
+def peak_excursion(time, plate, start, before):
+    """The excursion of plate from before with the largest size within the window after start."""
+    end = start + PEAK_WINDOW_S
+    inside = (time > start) & (time < end)
+    values = np.concatenate((value_at(time, plate, [start, end]), plate[inside])) - before
+    return values[np.argmax(np.abs(values))]
 
 
 def decisions(time, waves, period_s, vdd):
     """One entry for every clkc rise.
 
     The differential plate voltage is read just before clkc rises, T/2 after the
-    outputs part (50 % of vdd apart) and just before the next clkc would rise.
-    A decision whose outputs never part within T/2 raises ValueError.
+    outputs part (50 % of vdd apart) and just before the next clkc would rise;
+    its largest excursion from the first reading within 3 ns of the rise is the
+    peak, signed. A decision whose outputs never part within T/2 raises ValueError.
     """
     if not period_s > 0 or not vdd > 0:
         raise ValueError("period and vdd must be positive")
@@ -56,9 +70,18 @@ def decisions(time, waves, period_s, vdd):
                 overdrive_mv=before * 1e3,
                 residual_mv=abs(settled - before) * 1e3,
                 residual_next_mv=abs(next_clock - before) * 1e3,
+                peak_mv=peak_excursion(time, plate, rise, before) * 1e3,
             )
         )
     return found
+
+
+def worst_peak(found):
+    """The largest peak size over the decisions at small overdrives."""
+    small = [entry for entry in found if abs(entry.overdrive_mv) < SMALL_MV]
+    if not small:
+        raise ValueError(f"no decision at an overdrive below {SMALL_MV:g} mV")
+    return max(small, key=lambda entry: abs(entry.peak_mv))
 
 
 def main(argv=None):
@@ -76,18 +99,21 @@ def main(argv=None):
     found = decisions(time, waves, args.period_ns * 1e-9, vdd)
 
     with open(os.path.join(folder, args.table), "w") as table:
-        table.write("clock_ns,overdrive_mv,residual_mv,residual_next_mv\n")
+        table.write("clock_ns,overdrive_mv,residual_mv,residual_next_mv,peak_mv\n")
         for entry in found:
             table.write(
                 f"{entry.clock_s * 1e9:.3f},{entry.overdrive_mv:.4f},"
-                f"{entry.residual_mv:.5f},{entry.residual_next_mv:.5f}\n"
+                f"{entry.residual_mv:.5f},{entry.residual_next_mv:.5f},{entry.peak_mv:.5f}\n"
             )
     worst = max(found, key=lambda entry: entry.residual_mv)
     worst_next = max(found, key=lambda entry: entry.residual_next_mv)
+    peak = worst_peak(found)
     print(f"kickback: {len(found)} decisions read from {path}", file=sys.stderr)
     print(f"residual_mv = {worst.residual_mv:.5f}")
     print(f"residual_next_mv = {worst_next.residual_next_mv:.5f}")
     print(f"worst_overdrive_mv = {worst.overdrive_mv:.3f}")
+    print(f"peak_mv = {abs(peak.peak_mv):.5f}")
+    print(f"peak_overdrive_mv = {peak.overdrive_mv:.3f}")
     return 0
 
 

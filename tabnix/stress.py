@@ -40,6 +40,32 @@ class Exemption:
     def __post_init__(self):
         if canonical_pair(self.pair) != self.pair:
             raise ValueError(f"pair {self.pair!r} is not one of {', '.join(PAIRS)}")
+        terminal_conditions(self.pattern)
+
+    def matches(self, device):
+        """True for a device named by the glob, or with every terminal on its net.
+
+        An extracted netlist renames devices, so a device can also be picked by
+        its nets, for example g=xbootp.gate,b=0.
+        """
+        conditions = terminal_conditions(self.pattern)
+        if not conditions:
+            return fnmatch.fnmatchcase(device.name, self.pattern)
+        nets = dict(zip(TERMINALS, device.nodes))
+        return all(fnmatch.fnmatchcase(nets[terminal], net) for terminal, net in conditions)
+
+
+def terminal_conditions(pattern):
+    """Terminal and net pairs of a pattern such as g=xbootp.gate,b=0; none for a name glob."""
+    if "=" not in pattern:
+        return []
+    conditions = []
+    for item in pattern.split(","):
+        terminal, _, net = item.partition("=")
+        if terminal not in TERMINALS or not net:
+            raise ValueError(f"bad terminal condition {item!r}; write T=NET with T one of d, g, s, b")
+        conditions.append((terminal, net))
+    return conditions
 
 
 @dataclass(frozen=True)
@@ -59,7 +85,7 @@ def canonical_pair(text):
 
 
 def parse_exemption(text):
-    """DEVICE_GLOB:PAIR:on[=VON], for example xbootp.xm0:g-b:on=0.1."""
+    """DEVICES:PAIR:on[=VON], for example xbootp.xm0:g-b:on=0.1 or g=xbootp.gate,b=0:g-b:on."""
     fields = text.split(":")
     if len(fields) != 3 or not fields[0]:
         raise ValueError(f"bad exemption {text!r}; write DEVICE:PAIR:on[=VON]")
@@ -299,7 +325,7 @@ def device_stress(devices, time, voltages, exemptions=()):
             first, second = pair.split("-")
             difference = np.abs(waves[first] - waves[second])
             for exemption in exemptions:
-                if exemption.pair == pair and fnmatch.fnmatchcase(device.name, exemption.pattern):
+                if exemption.pair == pair and exemption.matches(device):
                     difference = np.where(overdrive > exemption.von, 0.0, difference)
             index = int(np.argmax(difference))
             if worst is None or difference[index] > worst.volts:
@@ -320,7 +346,8 @@ def main(argv=None):
                         help="more subcircuit names to leave out (glob)")
     parser.add_argument("--top", type=int, default=1, help="devices listed, worst first")
     parser.add_argument("--exempt", action="append", default=[],
-                        help="DEVICE_GLOB:PAIR:on[=VON], for example '*.xm0:g-b:on=0.1'")
+                        help="DEVICES:PAIR:on[=VON], DEVICES a name glob or terminal nets, "
+                             "for example '*.xm0:g-b:on=0.1' or 'g=xsw.gate,b=0:g-b:on'")
     args = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -340,7 +367,7 @@ def main(argv=None):
         if args.under:
             devices = under(devices, args.under)
         for exemption in exemptions:
-            if not any(fnmatch.fnmatchcase(device.name, exemption.pattern) for device in devices):
+            if not any(exemption.matches(device) for device in devices):
                 raise ValueError(f"exemption {exemption.pattern} matches no device")
         time, voltages = read_raw(os.path.join(folder, args.raw))
         ranked = device_stress(devices, time, voltages, exemptions)

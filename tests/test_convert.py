@@ -94,10 +94,17 @@ def test_power_window_outside_record_fails():
 
 
 def test_missing_conversion_fails():
-    strobes = [convert.rise_time(convert.CLOCKS * (index + 1)) for index in range(8)]
-    time, waves = record([100] * 8, strobes, length=convert.stop_time())
-    with pytest.raises(ValueError, match="8 results for 9"):
+    strobes = [convert.rise_time(convert.CLOCKS * (index + 1)) for index in range(9)]
+    time, waves = record([100] * 9, strobes, length=convert.stop_time())
+    with pytest.raises(ValueError, match="9 results for 10"):
         convert.measure(time, waves, VDD, 1.0)
+
+
+def test_conversion_order_first_levels_then_over_range():
+    inputs = convert.conversions()
+    assert inputs[0] == inputs[1] == convert.LEVELS[0]
+    assert inputs[1:-1] == convert.LEVELS
+    assert inputs[-1] > 1
 
 
 def test_inputs_step_only_while_tracking():
@@ -108,3 +115,16 @@ def test_inputs_step_only_while_tracking():
         # within 10 ns of the fall of clock 13, which opens the track window
         into = (when - convert.FIRST_RISE_S) % (convert.CLOCKS * convert.PERIOD_S)
         assert convert.PERIOD_S / 2 <= into <= convert.PERIOD_S / 2 + 10e-9
+
+
+@pytest.mark.parametrize("first, level", [(40, 43), (43, 40)])
+def test_first_conversion_is_split_from_its_level(first, level):
+    codes = [first, level, 177, 311, 445, 578, 712, 846, 980, 1023]
+    got_first, levels, over = convert.split_codes(codes)
+    assert (got_first, levels[0], over) == (first, level, 1023)
+    assert len(levels) == len(convert.LEVELS)
+
+
+def test_split_codes_needs_every_conversion():
+    with pytest.raises(ValueError, match="9 results for 10"):
+        convert.split_codes([1] * 9)

@@ -130,6 +130,26 @@ def test_exemption_applies_only_while_the_channel_is_on():
     assert other.volts == pytest.approx(2.3)
 
 
+def test_exemption_by_nets_picks_renamed_fingers_only():
+    gate = np.where(TIME < 5e-9, 2.3, 0.0)
+    voltages = {"xs.gate": gate, "in": np.full_like(TIME, 1.1), "out": np.full_like(TIME, 1.1),
+                "xs.z": gate}
+    fingers = [Device(f"xs.x{index}", "n", ("out", "xs.gate", "in", "0")) for index in (3, 7)]
+    other = Device("xs.x9", "n", ("in", "xs.z", "in", "0"))
+    exempt = [parse_exemption("g=xs.gate,b=0:g-b:on=0.1")]
+    assert all(exemption.matches(finger) for finger in fingers for exemption in exempt)
+    assert not exempt[0].matches(other)
+    kept = worst_stress(fingers, TIME, voltages, exempt)
+    assert kept.volts == pytest.approx(1.2)
+    assert worst_stress([other], TIME, voltages, exempt).volts == pytest.approx(2.3)
+
+
+def test_bad_terminal_condition_fails():
+    for bad in ("x=xs.gate:g-b:on", "g=:g-b:on", "g=a,q=b:g-b:on"):
+        with pytest.raises(ValueError):
+            parse_exemption(bad)
+
+
 def test_pmos_on_means_gate_below_the_higher_terminal():
     voltages = {"s": np.full_like(TIME, 1.2), "d": np.full_like(TIME, 1.3),
                 "g": np.zeros_like(TIME), "b": np.full_like(TIME, 2.6)}

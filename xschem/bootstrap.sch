@@ -17,7 +17,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vout}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=vin}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=gate}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {M0: Ron 129 ohm at ss_cold, 1.1 V in (budget 150); any wider and Mdum leaks more in hold} 60 -20 0 0 0.2 0.2 {}
+T {M0: Ron 133 ohm extracted at ss_hot, 1.1 V in (budget 150); any wider and Mdum leaks more in hold} 60 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=Mdum l=0.13u w=14u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 90 0 0 {name=l5 lab=vinx}
 C {lab_pin.sym} 20 150 0 0 {name=l6 lab=vout}
@@ -36,12 +36,12 @@ C {lab_pin.sym} 20 430 0 0 {name=l14 lab=gate}
 C {lab_pin.sym} -20 400 0 0 {name=l15 lab=z}
 C {lab_pin.sym} 20 400 0 0 {name=l16 lab=cp}
 T {Mb3: Cb onto the gate in track, gate up in about 1 ns} 60 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=Mgc l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=Mgc l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l17 lab=gate}
 C {lab_pin.sym} 20 550 0 0 {name=l18 lab=cn}
 C {lab_pin.sym} -20 520 0 0 {name=l19 lab=z}
 C {lab_pin.sym} 20 520 0 0 {name=l20 lab=cn}
-T {Mgc: gate onto cn at the sampling edge, so cp - gate never exceeds Vb; 2u holds the gate when vin steps} 60 500 0 0 0.2 0.2 {}
+T {Mgc: gate onto cn at the sampling edge, so cp - gate never exceeds Vb; 4u holds the gate within 31 mV of vss when vin steps 1 V in hold (2u: 43 mV)} 60 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 680 0 0 {name=Mpz l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 650 0 0 {name=l21 lab=cp}
 C {lab_pin.sym} 20 710 0 0 {name=l22 lab=z}
@@ -66,12 +66,12 @@ C {lab_pin.sym} 20 1070 0 0 {name=l34 lab=cn}
 C {lab_pin.sym} -20 1040 0 0 {name=l35 lab=z}
 C {lab_pin.sym} 20 1040 0 0 {name=l36 lab=cn}
 T {Mnzb: island latch, 0.3u as Mpz} 60 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=Mb1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=Mb1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l37 lab=cp}
 C {lab_pin.sym} 920 30 0 0 {name=l38 lab=vdd}
 C {lab_pin.sym} 880 0 0 0 {name=l39 lab=gate}
 C {lab_pin.sym} 920 0 0 0 {name=l40 lab=cp}
-T {Mb1: recharges Cb in hold (about 20 ns); weak, so it returns little charge before cn falls} 960 -20 0 0 0.2 0.2 {}
+T {Mb1: recharges Cb in hold; 2u fills Cb in the 36 ns from the supply ramp to the first track (0.3u/0.5u left 770 ohm at ss_cold)} 960 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 120 0 0 {name=Mb2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 90 0 0 {name=l41 lab=cn}
 C {lab_pin.sym} 920 150 0 0 {name=l42 lab=vss}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 920 250 0 0 {name=l45 lab=smpb}
 C {lab_pin.sym} 920 310 0 0 {name=l46 lab=vss}
 C {lab_pin.sym} 880 280 0 0 {name=l47 lab=smp}
 C {lab_pin.sym} 920 280 0 0 {name=l48 lab=vss}
-T {Mi1n: smp inverter for the z kick and Mb2; 1u drives smpb's load: Cs, Cz and Mb2's gate, about 46 fF} 960 260 0 0 0.2 0.2 {}
+T {Mi1n: smp inverter for the z kick and Mb2; 1u drives smpb's load: Cs, Cz, Mb2's gate and wiring, about 110 fF, in 0.2 ns (tt) to 0.45 ns (ss_cold)} 960 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=Mi1p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 370 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 920 430 0 0 {name=l50 lab=smpb}
@@ -94,36 +94,20 @@ C {sg13g2_pr/cap_cmim.sym} 1700 400 0 0 {name=Cs model=cap_cmim w=4.5u l=4.5u m=
 C {lab_pin.sym} 1700 370 0 0 {name=l53 lab=smpb}
 C {lab_pin.sym} 1700 430 0 0 {name=l54 lab=vss}
 T {Cs: 31 fF on smpb, so edges coupled from smp and z stay within the rails} 1760 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 560 0 0 {name=Cb model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 560 0 0 {name=Cb model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 530 0 0 {name=l55 lab=cp}
 C {lab_pin.sym} 900 590 0 0 {name=l56 lab=cn}
-T {Cb: 0.6 pF boot capacitor, Vb about 0.9 vdd after sharing with the gate} 960 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 680 0 0 {name=Cz model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+T {Cb: 1.35 pF boot capacitor, Vb about 0.88 vdd after sharing with the gate, Czb, their wiring and the wells on cp} 960 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 680 0 0 {name=Cz model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 650 0 0 {name=l57 lab=smpb}
 C {lab_pin.sym} 900 710 0 0 {name=l58 lab=z}
-T {Cz: 14 fF kick, about 3 times the z node} 960 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 800 0 0 {name=Czb model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+T {Cz: 55 fF kick against 12 fF of wiring and the gates of Mgc, Mb3 and the latch on z; the latch still flips with 21 fF more on each of z and zb at ff_hot} 960 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 800 0 0 {name=Czb model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 770 0 0 {name=l59 lab=smp}
 C {lab_pin.sym} 900 830 0 0 {name=l60 lab=zb}
-T {Czb: 14 fF kick, opposite sign, so the island sees no net charge} 960 780 0 0 0.2 0.2 {}
+T {Czb: 55 fF kick, opposite sign, so the island sees no net charge} 960 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 920 0 0 {name=Cn model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 890 0 0 {name=l61 lab=cn}
 C {lab_pin.sym} 900 950 0 0 {name=l62 lab=vss}
 T {Cn: 0.39 pF holds cn while the gate charges from Cb at track start} 960 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 900 1100 0 0 {name=D1 model=isolbox l=8u w=6u spiceprefix=X}
-C {lab_pin.sym} 900 1040 0 0 {name=l63 lab=cn}
-C {lab_pin.sym} 900 1100 0 0 {name=l64 lab=cp}
-C {lab_pin.sym} 900 1160 0 0 {name=l65 lab=vss}
-T {D1: isolated p-well on cn for M11, Mgc, Mnz, Mnzb; its n-well ring on cp; 8u x 6u, room for those four devices, its junction a load on cp and cn} 960 1060 0 0 0.2 0.2 {}
-C {capa.sym} 1700 0 0 0 {name=Ccp m=1 value=10f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1700 -30 0 0 {name=l66 lab=cp}
-C {lab_pin.sym} 1700 30 0 0 {name=l67 lab=vss}
-T {Ccp: estimated wire load, 10f} 1740 -10 0 0 0.2 0.2 {}
-C {capa.sym} 1700 120 0 0 {name=Cgate m=1 value=5f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1700 90 0 0 {name=l68 lab=gate}
-C {lab_pin.sym} 1700 150 0 0 {name=l69 lab=vss}
-T {Cgate: estimated wire load, 5f} 1740 110 0 0 0.2 0.2 {}
-C {capa.sym} 1700 240 0 0 {name=Ccn m=1 value=10f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1700 210 0 0 {name=l70 lab=cn}
-C {lab_pin.sym} 1700 270 0 0 {name=l71 lab=vss}
-T {Ccn: estimated wire load, 10f} 1740 230 0 0 0.2 0.2 {}
+T {Isolated p-well: M11, Mgc, Mnz and Mnzb sit in a p-well on cn over deep n-well on cp (layout/bootstrap.tcl). No isolbox here: Magic extracts no device for the well and LVS refuses one, so its two junctions (cn to cp, cp to vss) are not simulated; both stay reverse biased, cp above cn by Vb} 900 1040 0 0 0.2 0.2 {}

@@ -87,19 +87,3 @@ C {lab_pin.sym} 20 1350 0 0 {name=l64 lab=outp}
 C {lab_pin.sym} -20 1320 0 0 {name=l65 lab=clk}
 C {lab_pin.sym} 20 1320 0 0 {name=l66 lab=vdd}
 T {Meq: 1u, joins outp and outn in reset, so the rising side's charge is shared: at ff_hot the high side overshoots vdd by 5 mV in reset, 112 mV without it} 80 1300 0 0 0.2 0.2 {}
-C {capa.sym} 700 0 0 0 {name=Cw_dip m=1 value=1f}
-C {lab_pin.sym} 700 -30 0 0 {name=l45 lab=dip}
-C {lab_pin.sym} 700 30 0 0 {name=l46 lab=vss}
-C {capa.sym} 800 0 0 0 {name=Cw_din m=1 value=1f}
-C {lab_pin.sym} 800 -30 0 0 {name=l47 lab=din}
-C {lab_pin.sym} 800 30 0 0 {name=l48 lab=vss}
-C {capa.sym} 900 0 0 0 {name=Cw_outp m=1 value=2f}
-C {lab_pin.sym} 900 -30 0 0 {name=l49 lab=outp}
-C {lab_pin.sym} 900 30 0 0 {name=l50 lab=vss}
-C {capa.sym} 1000 0 0 0 {name=Cw_outn m=1 value=2f}
-C {lab_pin.sym} 1000 -30 0 0 {name=l51 lab=outn}
-C {lab_pin.sym} 1000 30 0 0 {name=l52 lab=vss}
-C {capa.sym} 1100 0 0 0 {name=Cw_cs m=1 value=1f}
-C {lab_pin.sym} 1100 -30 0 0 {name=l53 lab=cs}
-C {lab_pin.sym} 1100 30 0 0 {name=l54 lab=vss}
-T {wire loads: estimates until drawn} 700 -80 0 0 0.2 0.2 {}

@@ -1,7 +1,7 @@
 # Design review status
 
-The design review of the plan found twelve faults (R1 to R12) and a second reading found one more
-(S1). The findings, their failing cases and the fixes are in the design review document. This page
+The design review of the plan found twelve faults (R1 to R12), a second reading found one more
+(S1), and the review of the converter as built found seven (R13 to R19). The findings, their failing cases and the fixes are in the design review document. This page
 gives, for each finding, the run that shows it and its present state. Figures come from
 `signoff run signoff/tabnix.toml` on the schematic (run of 2026-12-25, verdict SIGNOFF OPEN), at the corner named.
 
@@ -20,3 +20,10 @@ gives, for each finding, the run that shows it and its present state. Figures co
 | R11 | Logic power budget | flow `power_uw`; sar_ctrl has 26 flip-flops (`tests/test_logic_size.py`, Yosys) | 26 flip-flops | flop count done; flow not built |
 | R12 | CI time | one transient a run; the bare latch at tt only; bench times in the datasheet. `convert` is listed first in the configuration, but signoff starts benches in the order of the specification's rows, so it starts after the comparator benches | whole `signoff run` 1568 s on 8 cores, one thread a run | within 30 minutes for now; the model, flow and faults still to come must fit in what is left |
 | S1 | One averaged step a bit | `dac_weights` prints `step_p8` to `step_p0` and `step_n8` to `step_n0`, each measured in its own direction (`tests/test_weights.py`, unequal steps in both orders) | bit 8: 244.338 and 244.339 LSB at tt (no mismatch in the schematic) | bench done; the model must apply the step that sp[k] or sn[k] selects: listed under `model` in `signoff/pending` |
+| R13 | DAC controls decoded from the binary count | `rtl/sar_ctrl.sv`: one flop a half pair (`p_higher`, `n_higher`), gated by `dvalid` or `smp`, two flops that never change at the same edge; `tests/test_sar_ctrl_edges.py` (Icarus) checks at every clock edge that no DAC gate sees two inputs change, that the DAC never moves while the switches track, and that `dout` holds from `dvalid` rising to the next rise | 26 flip-flops; 0 failures over 39 conversions | RTL done; the hardened netlist's timing check comes with the flow |
+| R14 | First conversion after power-up thrown away | `convert`: project row `first_conversion`, the first code's distance from the same level converted later, at most 1 LSB; the bootstrap bench's first track opens 36 ns after the supply ramp, as in the converter | FIRST_CONVERSION | met |
+| R15 | Offset read as zero by symmetry | `convert`: project row `levels_mismatch` over 3 fixed-seed mismatch samples at tt, each printing `gain` and `offset_lsb` | OFFSET_SAMPLES | reported |
+| R16 | Decision bench unlike the converter's decision | `decision`: R16_SHOWN | R16_FIGURE | R16_STATE |
+| R17 | No row guards the neutralization | `kickback`: project row `kickback_peak`, the peak differential plate excursion within 3 ns of clkc at 1 and 10 mV, at most 0.98 mV | R17_FIGURE | R17_STATE |
+| R18 | Full scale is not 2.0 V | `convert` prints the gain; the datasheet gives the measured full scale and LSB at each corner beside the nominal ones | R18_FIGURE | done |
+| R19 | Over-range input overstresses a driver | `convert` adds a conversion at 1.02 of full scale (project row `over_range`, code 1023) followed by a track back to -7/8 of full scale, whose stress counts in `stress_convert`; drivers of bits 8 to 5 at twice their settling size | R19_FIGURE | mended |

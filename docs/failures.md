@@ -50,6 +50,22 @@
   Meq and the inv_1 clkc driver, which changed the figure by less than 0.0001 mV, so the
   comparator's share is not the cause. The row stays open at 0.0604 mV (kickback, ff_hot).
 
+- Extracted from its first layout, the switch never closed: the island latch that lifts the gate
+  did not flip. Cause: the layout put 11 to 12 fF of wiring and gates on z and zb, against 14 fF
+  kick capacitors sized for the schematic, where the latch flipped only with under 3 fF more on
+  each node. Fix: Cz and Czb 55 fF (the latch still flips with 21 fF more on each node at
+  ff_hot), Cb 1.35 pF so that Vb holds after sharing with the larger kick capacitors and the
+  wiring, Mb1 2 um so that Cb fills in the 36 ns from the supply ramp to the first track (at
+  0.3/0.5 um the first track gave 770 ohm at ss_cold), and Mgc 4 um, which holds the gate within
+  31 mV of vss when the input steps 1 V in hold (43 mV at 2 um). Extracted on-resistance now
+  122.5 ohm at ss_cold without the isolated well's junctions and 127.8 ohm with the kit's isolbox
+  added in the bench (bootstrap configuration and `signoff sim ... bootstrap_short --corner
+  ss_cold`, 2026-12-25).
+- The kit's isolbox, the isolated p-well's device, cannot stand in the schematic: signoff's LVS
+  refuses it as neither a subcircuit nor a kit device, and its extraction stops on it. Fix: the
+  schematic leaves the well out, the layout draws it, and the benches that judge the switch add
+  the kit's isolbox at the drawn size; the item stays open as a tool row.
+
 ## Converter top and control
 
 - The convert deck's operating point failed (gmin and source stepping, then the transient
@@ -59,6 +75,20 @@
 - The result strobe rose at the first clock after reset, before any conversion, and a reader took
   a zero code. Cause: dvalid decoded only the clock count, which reset one clock before its end.
   Fix: dvalid also needs moved[0], which only a finished conversion sets.
+- Once the first conversion after power-up was judged, it gave code 511 for -7/8 of full scale
+  at tt, against 43 for the same level later: the plates were never sampled. Cause: the deck held
+  rst_n low from time zero, and d_cosim runs the logic by events, so the asynchronous reset never
+  saw a falling edge and the count started at 0 instead of 12, which kept smp low through the first
+  conversion. Fix: rst_n rises with the supply and then falls, as a power-on reset does; the first
+  code is now 43 (convert, tt).
+- With a conversion at 1.02 of full scale added to convert, the bit-8 low half on the P side
+  went to -0.377 V at tt, 1.377 V across its driver's PMOS. It happened at the next track, not at
+  the DAC reset (which left every bottom plate between -0.015 and 1.007 V): the switch opens onto
+  a plate that holds 1.11 V while the input is back at 0.16 V, and the whole array's charge flows
+  through the bottom-plate drivers. Attempts: (1) drivers of bits 8 to 6 at twice their settling
+  size: the bit-5 low half became the worst, -0.246 V at tt; (2) bits 8 to 5 at twice the size,
+  kept: -0.240 V at tt and -0.200 V at ff_hot, 1.24 V across the PMOS at worst, codes unchanged and
+  0.06 uW more at tt (convert, tt and ff_hot).
 - The PMOS of the bit-8 low-half driver saw 1.33 V from drain to gate at tt. Cause: its gate swung
   to vdd from a kit inverter on vdd while a DAC move kicked its drain to -0.13 V. Fix: the 34
   pre-drivers run from vref, so the gate swings to the PMOS source.
