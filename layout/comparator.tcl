@@ -6,7 +6,11 @@
 # verticals join the tracks of one net. Row 1 is the input array with the neutralization
 # dummies, row 2 the latch's NMOS, row 3 its PMOS in an n-well. Mirrored about x = 0 with
 # the sides swapped (inp-inn, dip-din, outp-outn), the drawing is the same but for M11 at
-# the east end and the two full input tracks, so each net sees its partner's wiring.
+# the east end and where the input tracks cross at the centre, so each net sees its
+# partner's wiring. The inputs are the CDAC top plates, so their wiring is kept small:
+# each input gate is one contact under a small Metal1 pad, and runs on Metal2 to tracks on
+# Metal3, which has the least capacitance per um of the low metals (Magic's extraction of a
+# 0.2 um line beside another 1.2 um away: 67 aF/um in all, 81 on Metal2, 90 on Metal1).
 # Magic's extraction gives a shorted dummy the Metal1 area of its net as junction area:
 # dip and din must carry the same Metal1, or the comparator gains an offset (8 mV seen).
 
@@ -19,6 +23,9 @@ set rail 0.50     ;# vdd and vss tracks: wide Metal2
 set space 0.30    ;# between tracks: above the 0.24 of a wide line
 set gap 0.50      ;# between devices of a row: room for a gate stub
 set unit_gap 0.34 ;# between units of the input array
+set input_l 0.40  ;# gate length of the input array (M1, M2, MN1, MN2, end dummies), as drawn in the schematics
+set gate_track 0.20 ;# input gate track on Metal3: the narrowest
+set gate_split 2.80 ;# between the near and the far input gate level, centre to centre
 set cut 0.20      ;# via as Magic draws it (0.19 cut)
 set ring 0.30     ;# tie ring: diffusion width
 set overhang 0.12 ;# Metal2 beyond the last via of a track
@@ -56,7 +63,7 @@ proc device_width {nf l} {return [expr {$nf * ($l + 0.38) + 0.30}]}
 # A device centred at (x, y). nets: the net of each contact column, west to east; gate:
 # the gate net; side: +1 for the gates to the north, -1 south. Records each contact in
 # ::stripes and the gate stub in ::stubs as {x y net}.
-proc device {name kind nf l nets gate x y side} {
+proc device {name kind nf l nets gate x y side {pad 0}} {
     box ${x}um ${y}um ${x}um ${y}um
     getcell [device_cell $kind $nf $l] child 0 0 parent [snap $x]um [snap $y]um
     set pitch [expr {$l + 0.38}]
@@ -71,15 +78,22 @@ proc device {name kind nf l nets gate x y side} {
     set y1 [expr {$y + $side * 0.98}]
     set yc [expr {($y0 + $y1) / 2.0}]
     rect poly [expr {$first - $half}] [expr {min($y0, $y1)}] [expr {$last + $half}] [expr {max($y0, $y1)}]
-    rect pc [expr {$first - $half + 0.07}] [expr {$yc - 0.08}] [expr {$last + $half - 0.07}] [expr {$yc + 0.08}]
-    rect m1 [expr {$first - $half + 0.02}] [expr {$yc - 0.13}] [expr {$last + $half - 0.02}] [expr {$yc + 0.13}]
+    if {$pad} {
+        # one contact at the centre, under a Metal1 pad that holds a via1 above it:
+        # 0.26 x 0.36 um, Metal1 area 0.09 um2 (M1.d)
+        rect pc [expr {$x - 0.08}] [expr {$yc - 0.08}] [expr {$x + 0.08}] [expr {$yc + 0.08}]
+        rect m1 [expr {$x - 0.13}] [expr {$yc - 0.18}] [expr {$x + 0.13}] [expr {$yc + 0.18}]
+    } else {
+        rect pc [expr {$first - $half + 0.07}] [expr {$yc - 0.08}] [expr {$last + $half - 0.07}] [expr {$yc + 0.08}]
+        rect m1 [expr {$first - $half + 0.02}] [expr {$yc - 0.13}] [expr {$last + $half - 0.02}] [expr {$yc + 0.13}]
+    }
     lappend ::stubs [list $x $yc $gate]
     lappend ::devices [list $name $kind $nf $l $x $y]
 }
 
 # Place a row of devices west to east, centred on x = 0, with gaps between them; returns
 # the half width. Each entry: name kind nf l nets gate
-proc row {entries y side spacing} {
+proc row {entries y side spacing {pad 0}} {
     set total [expr {-$spacing}]
     foreach e $entries {
         set total [expr {$total + [device_width [lindex $e 2] [lindex $e 3]] + $spacing}]
@@ -88,7 +102,7 @@ proc row {entries y side spacing} {
     foreach e $entries {
         lassign $e name kind nf l nets gate
         set w [device_width $nf $l]
-        device $name $kind $nf $l $nets $gate [expr {$x + $w / 2.0}] $y $side
+        device $name $kind $nf $l $nets $gate [expr {$x + $w / 2.0}] $y $side $pad
         set x [expr {$x + $w + $spacing}]
     }
     return [expr {$total / 2.0}]
@@ -182,6 +196,7 @@ set stubs {}
 set devices {}
 set tracks {}
 set ends {}
+set gspans {}
 
 # Row 1: input pair M1 (A) and M2 (B), 8 units of 2 fingers each, and the dummies MN1 (C,
 # gate inp on din) and MN2 (D, gate inn on dip), 4 units each. The west half is
@@ -202,10 +217,10 @@ set pattern [concat E $west $east E]
 set entries {}
 foreach u $pattern {
     lassign [dict get $unit $u] name nets gate
-    lappend entries [list $name nmos 2 0.4 $nets $gate]
+    lappend entries [list $name nmos 2 $input_l $nets $gate]
 }
 set y1 0.0
-set half1 [row $entries $y1 -1 $unit_gap]
+set half1 [row $entries $y1 -1 $unit_gap 1]
 set row1 {}
 set ties {}
 foreach s $stripes {
@@ -217,10 +232,15 @@ foreach s $stubs {
     if {[lindex $s 2] eq "vss"} {lappend tie_gates $s} else {lappend gate1 $s}
 }
 
-# gate tracks south of row 1: split pairs mirrored, then the two full tracks they join on;
-# 1.2 um apart and narrow, since what lies between inp and inn counts twice in the plates'
-# parasitic, and what lies on them once
-set bottom1 [tracks g1 {{inp inn} {inn inp} inp inn} [expr {$y1 - 0.98}] -1 1.2 0.2]
+# input gate levels south of row 1, drawn by gate_tracks below: the near one under the
+# poly bars, the far one gate_split below it, the two join tracks between them. The
+# split is a balance measured with Magic's extraction: a wider one couples inp and inn
+# less (counted twice in the plates' parasitic) but lengthens the far gate stubs.
+set yL1 [expr {$y1 - 0.98 - $gate_track / 2.0}]
+set yL2 [expr {$yL1 - $gate_split}]
+set yJn [expr {$yL1 - $gate_split / 3.0}]
+set yJp [expr {$yL1 - 2.0 * $gate_split / 3.0}]
+set bottom1 [expr {$yL2 - $gate_track / 2.0}]
 # source and drain tracks north of row 1; the last cs is shared with row 2
 set top1 [tracks s1 {cs dip din cs} [expr {$y1 + 0.5}] 1]
 
@@ -276,7 +296,6 @@ rect nwell [expr {-$nx - 0.4}] [expr {$ny0 - 0.4}] [expr {$nx + 0.4}] [expr {$nt
 
 # stripes and stubs to their tracks, pairs alike
 connect $row1 s1 {dip din}
-connect $gate1 g1
 connect $row2 {s2 s1}
 connect $gate2 g2 {outp outn}
 connect $row3 s3
@@ -298,11 +317,69 @@ foreach s $ties {
     }
 }
 
+# Gate tracks of row 1, on Metal3. Two levels split at x = 0: the near one holds inp west
+# and inn east, the far one inn west and inp east, so that each net lands half its gates on
+# each. A gate runs from its pad on a Metal2 stub to its level. A net's two halves join on
+# a short track of its own (inn at yJn, inp at yJp) between its innermost near and far
+# gates; the stubs of those four gates all reach the lower join level, so that each net's
+# stub crosses the partner's join once and both nets carry the same Metal2. The two join
+# tracks at different heights are the one place where the drawing is not mirrored.
+proc innermost {xs} {
+    set best [lindex $xs 0]
+    foreach x $xs {if {abs($x) < abs($best)} {set best $x}}
+    return $best
+}
+proc gate_tracks {gates} {
+    global yL1 yL2 yJp yJn gate_track
+    set e [expr {$gate_track / 2.0}]
+    # Metal2 and Metal3 beyond a via's centre: 0.05 um beyond the cut at the ends (V2.c1)
+    set ov 0.16
+    foreach net {inp inn} {
+        set nearx($net) {}
+        set farx($net) {}
+    }
+    foreach g $gates {
+        lassign $g x y net
+        if {($net eq "inp") == ($x < 0)} {lappend nearx($net) $x} else {lappend farx($net) $x}
+    }
+    set low [expr {min($yJp, $yJn)}]
+    foreach net {inp inn} {
+        set jy [expr {$net eq "inp" ? $yJp : $yJn}]
+        set ni [innermost $nearx($net)]
+        set fi [innermost $farx($net)]
+        set join($net) [list $ni $fi]
+        rect m3 [expr {min($ni, $fi) - $ov}] [expr {$jy - $e}] [expr {max($ni, $fi) + $ov}] [expr {$jy + $e}]
+        via via2 $ni $jy
+        via via2 $fi $jy
+        set nx [lsort -real $nearx($net)]
+        set fx [lsort -real $farx($net)]
+        lappend ::gspans [list $net $yL1 $gate_track [expr {[lindex $nx 0] - $ov}] [expr {[lindex $nx end] + $ov}]]
+        lappend ::gspans [list $net $yL2 $gate_track [expr {[lindex $fx 0] - $ov}] [expr {[lindex $fx end] + $ov}]]
+    }
+    foreach s $::gspans {
+        lassign $s net y w a b
+        rect m3 $a [expr {$y - $w / 2.0}] $b [expr {$y + $w / 2.0}]
+    }
+    foreach g $gates {
+        lassign $g x y net
+        set yt [expr {($net eq "inp") == ($x < 0) ? $yL1 : $yL2}]
+        via via1 $x $y
+        via via2 $x $yt
+        set bot $yt
+        if {$x in $join($net)} {set bot [expr {min($yt, $low)}]}
+        # a stub at least 0.72 um long: Metal2 area 0.144 um2 (M2.d)
+        set hi [expr {$y + $ov}]
+        set lo [expr {min($bot - $ov, $hi - 0.72)}]
+        rect m2 [expr {$x - 0.1}] $lo [expr {$x + 0.1}] $hi
+    }
+}
+
+gate_tracks $gate1
+
 # Metal3 verticals join the tracks of one net: mirrored pairs, and cs on the centre line.
 # A vertical lands on the tracks of its net on its own side and on the full ones.
 set verticals {
     cs 0.0  clk -2.0  clk 2.0  outn -4.0  outp 4.0  dip -6.0  din 6.0
-    inp -1.5  inn 1.5  inn -3.5  inp 3.5
 }
 foreach {net x} $verticals {
     set ys {}
@@ -338,9 +415,9 @@ foreach t $tracks {
             set near [expr {min($near, abs($x))}]
         }
     }
-    # a full track runs its group's width, so that partners see alike; the outputs and
-    # inputs stay short, the inputs for the plates' parasitic
-    if {$side eq "all" && $net ni {outp outn inp inn}} {set far [dict get $reach $g]}
+    # a full track runs its group's width, so that partners see alike; the outputs stay
+    # short
+    if {$side eq "all" && $net ni {outp outn}} {set far [dict get $reach $g]}
     if {$net eq "vss"} {set far $px}
     if {$net eq "vdd"} {set far $nx}
     # a narrow track holds its vias by the ends: 0.05 um there (V1.c1)
@@ -371,11 +448,17 @@ load comparator
 set i 0
 foreach net {inp inn clk outp outn vdd vss} {
     incr i
-    foreach s $spans {
+    set layer m2
+    set found $spans
+    if {$net in {inp inn}} {
+        set layer m3
+        set found $gspans
+    }
+    foreach s $found {
         lassign $s n y w a b
         if {$n eq $net && $b - $a > 2.0} {
             box [snap $a]um [snap [expr {$y - 0.1}]]um [snap [expr {$a + 0.4}]]um [snap [expr {$y + 0.1}]]um
-            label $net c m2
+            label $net c $layer
             port make $i
             break
         }

@@ -61,7 +61,8 @@ met. Tables by corner: `docs/results.md`; datasheet: `docs/datasheet.md`; review
 ## Setting up and running
 
 You need the tools of this machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, xschem,
-Verilator, Yosys, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command.
+Magic, Verilator, Yosys, Icarus Verilog, Python 3 with NumPy and pytest, and `signoff`, the
+project's sign-off command. `make plots` also needs Matplotlib and KLayout's Python module.
 Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN passed
 everything except the items in `signoff/pending`.
 
@@ -78,18 +79,21 @@ Run the measurements' tests and the whole sign-off, as CI does:
 make test
 ```
 
-`.ci/run` installs what CI needs and calls `make test`.
+`.ci/run` installs what CI needs and calls `make test`. Outside CI, `make crossings` runs the
+shortest block benches at the crossings of the operating ranges and writes `docs/crossings.md`,
+and `make plots` writes the datasheet's plots and `docs/results.md` from the last sign-off run.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells: `bootstrap`, `cdac` (written by `cdac_gen.py`), `bp_driver`, `comparator` with `sa_latch` |
+| `layout/` | Magic Tcl scripts that draw the comparator and the bootstrapped switch (and the isolated-well test cell), with their make rules |
 | `spice/` | `tabnix_analog.spice`, the analog top, and `cmp_logic.spice`, the comparator's kit-cell logic |
 | `rtl/` | `sar_ctrl.sv` and its d_cosim wrapper |
 | `benches/` | ngspice decks of the block benches |
-| `tabnix/` | Python measurements and the `convert` command |
-| `tests/` | pytest cases of the measurements |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `docs/` | datasheet, review status and design failures |
+| `tabnix/` | Python measurements, the `convert` command and the crossings run (`make crossings`) |
+| `tests/` | pytest cases, their inputs (`cases/`) and the planted faults (`faults/`) |
+| `signoff/` | the sign-off configurations (converter, comparator, bootstrap), the locked limits and the open items |
+| `docs/` | datasheet, results, crossings, review status, design failures and the records of attempts on unmet rows |
 | `doc/` | the design review of the plan |

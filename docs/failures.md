@@ -66,6 +66,15 @@
   schematic leaves the well out, the layout draws it, and the benches that judge the switch add
   the kit's isolbox at the drawn size; the item stays open as a tool row.
 
+- Once both blocks were drawn, the top-plate parasitic read 7.28 % at ff_hot against the plan's
+  6 % (dac_weights, sign-off run of 2026-12-25; 5.29 % on the schematics). Cause: the switch's
+  vout drops ran beside its vin and vinx drops (28.2 fF of wiring on vout), and the comparator's
+  input tracks and junctions added 15 fF a plate. Fixes: vout routed to the other channel (7.3 fF),
+  the comparator's gate tracks on Metal3 with short centre joins (42.3 fF in reset, from 43.8).
+  A third attempt, the input pair and dummies at L = 0.3 um, gave 6.11 % but raised the offset
+  sigma from 2.23 to 3.06 mV over the same 10 samples (limit 2.5) and was undone. The row stays
+  open; records in docs/attempts/parasitic-1.md to -3.md.
+
 ## Converter top and control
 
 - The convert deck's operating point failed (gmin and source stepping, then the transient
