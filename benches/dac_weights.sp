@@ -103,7 +103,10 @@ Rsn0 gsn0 sn0 100
 Xanalog vinp vinn clk smp cen sp8 sp7 sp6 sp5 sp4 sp3 sp2 sp1 sp0
 + sn8 sn7 sn6 sn5 sn4 sn3 sn2 sn1 sn0 cmp vref vdd 0 tabnix_analog
 
-.option method=gear reltol=1e-4
+* rshunt: 1 Tohm from every node to ground. Without it the run at ss_cold stopped at 3.14 us on
+* a time step too small (node vdd#branch) once the comparator was drawn; with it that run ends,
+* and 1 Tohm on the 2.7 pF plates is a 2.7 s time constant against runs of 3.5 us.
+.option method=gear reltol=1e-4 rshunt=1e12
 .save v(xanalog.topp) v(xanalog.topn) v(vinp) v(vinn)
 
 .control

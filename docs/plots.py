@@ -77,7 +77,7 @@ def run_figures(path):
 
 def decision(spec):
     """Decision time against ln(1/Vid) from the sweep bench at tt."""
-    printed = run_figures(spec / "decision_sweep" / "tt_vcm_0.6" / "run.log")
+    printed = run_figures(spec / "decision_sweep" / "tt" / "run.log")
     runs = sorted(int(name.split("_")[1]) for name in printed if name.startswith("od_") and name.endswith("_mv"))
     if not runs:
         raise SystemExit("plots: the decision sweep printed no overdrive")

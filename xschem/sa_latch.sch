@@ -20,7 +20,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=dip}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=cs}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=inp}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {M1: 16 x 1u/0.4u: offset sigma 1.53 mV over 10 samples (limit 2.5), noise 0.230 mV at tt (limit 0.5), sign-off run of 2026-12-25; 2.23 mV over 10 other samples with the drawn comparator (decision, tt, vcm 0.6, helper run of 2026-12-25). Not shorter: at 0.3u the input capacitance in reset (AC at 1 MHz, tt) fell from 42.3 to 38.1 fF extracted, but offset sigma rose to 3.06 mV over 10 samples in the same bench} 80 -20 0 0 0.2 0.2 {}
+T {M1: 16 x 1u/0.4u: offset sigma 2.23 mV over the 10 samples of offset_sigma (limit 2.5) and noise 0.211 mV at tt (limit 0.5), comparator drawn, CI run of 2026-12-25. Not shorter: at 0.3u the input capacitance in reset (AC at 1 MHz, tt) fell from 42.3 to 38.1 fF extracted, but offset sigma rose to 3.06 mV over the same 10 samples (decision bench, signoff sim of 2026-12-25)} 80 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=M2 l=0.4u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 90 0 0 {name=l5 lab=din}
 C {lab_pin.sym} 20 150 0 0 {name=l6 lab=cs}

@@ -25,37 +25,49 @@ that the comparator's kickback onto the floating top plates is cancelled over co
 
 ## Results
 
-Every figure below is from `signoff run signoff/tabnix.toml` on the schematic, with estimated wire
-loads and sar_ctrl in d_cosim. No block is drawn yet, so no figure comes from an extracted layout.
-Rows that are not met are listed in `signoff/pending` with their best figure.
-
-Run: `signoff run signoff/tabnix.toml` of 2026-12-25, verdict SIGNOFF OPEN (not signed off). Every
-figure is from the schematic; "worst" is over the corners tt, ss_cold, ss_hot and ff_hot unless a
-corner is named.
+Every figure below is from the CI run of 2026-12-25 on a clean clone (`.ci/run`, which runs
+`signoff run` on each configuration in `signoff/`). The comparator and the bootstrapped switch
+are drawn and simulated as extracted from their layouts (capacitance); the arrays, their drivers
+and the bare latch are schematics, the arrays with estimated wire loads. Verdicts:
+`signoff/comparator.toml` and `signoff/bootstrap.toml` SIGNOFF PASS (DRC, LVS, extraction, their
+rows, and for the comparator both planted faults caught); `signoff/tabnix.toml` SIGNOFF OPEN, not
+signed off. "Worst" is over the corners tt, ss_cold, ss_hot and ff_hot unless a corner is named.
 
 | row | limit | figure | where |
 |---|---|---|---|
-| levels_typical: eight DC levels, largest error from their fitted line | at most 2 LSB | 0.405 LSB | tt |
-| levels: the same at every corner | at most 3 LSB | 0.583 LSB | ff_hot |
-| power_analog: supply and reference power | at most 100 uW | 13.69 uW | tt |
-| kickback: residue T/2 after each decision | at most 0.6 mV | 0.0315 mV | ff_hot, vcm 0.55 V |
-| kickback_mismatch: the same over 10 mismatch samples | at most 0.6 mV | 0.00192 mV | tt |
-| decision_time at 1 mV overdrive | at most 5 ns | 0.765 ns | ss_cold, vcm 0.55 V |
-| noise, input-referred, .noise estimate | at most 0.5 mV | 0.230 mV | tt |
-| clkc_off (project row): outputs parted to clkc falling | at most 1.5 ns | 0.66 ns | ss_cold |
-| hold_margin (project row) | at least 10 ns | 17.06 ns | ss_hot |
-| hysteresis (project row) | at most 0.2 mV | 0.0073 mV | ff_hot |
-| offset_sigma (project row), 10 samples | at most 2.5 mV | 1.53 mV | tt |
-| parasitic (project row) | at most 6 % | 5.29 % | ff_hot |
-| kickback_bare (stretch, no neutralization) | at most 0.6 mV | 0.0241 mV | tt |
-| stress_convert (project row) | at most 1.32 V | 1.400 V, not met | ff_hot |
-| stress_bootstrap (project row) | at most 1.32 V | 1.354 V, not met | ff_hot |
-| residual_next (project row) | at most 0.05 mV | 0.0604 mV, not met | ff_hot, vcm 0.55 V |
+| levels_typical: eight DC levels, largest error from their fitted line | at most 2 LSB | 0.000 LSB | tt |
+| levels: the same at every corner | at most 3 LSB | 0.667 LSB | ss_hot |
+| power_analog: supply and reference power | at most 100 uW | 17.12 uW | tt |
+| kickback: residue T/2 after each decision | at most 0.6 mV | 0.0397 mV | ss_hot, vcm 0.65 V |
+| kickback_mismatch: the same over 10 mismatch samples | at most 0.6 mV | 0.0095 mV | tt |
+| decision_time at 1 mV overdrive | at most 5 ns | 1.279 ns | ss_cold, vcm 0.55 V |
+| noise, input-referred, .noise estimate | at most 0.5 mV | 0.211 mV | tt |
+| hold_margin (project row) | at least 10 ns | 16.81 ns | ss_hot |
+| first_conversion (project row) | at most 1 LSB | 1 LSB | ss_hot |
+| over_range (project row): code at 1.02 of full scale | 1023 | 1023 | every corner |
+| levels_mismatch (project row), 3 samples | at most 2 LSB | 0.726 LSB | tt |
+| offset_sigma (project row), 10 samples | at most 2.5 mV | 2.23 mV | tt |
+| decision_time_small (project row), 1 uV to 100 mV | at most 5 ns | 0.951 ns | tt |
+| clkc_off (project row): outputs parted to clkc falling | at most 1.5 ns | 0.692 ns | ss_cold |
+| hysteresis (project row) | at most 0.2 mV | 0.0040 mV | ff_hot |
+| kickback_peak (project row), 1 and 10 mV | at most 0.98 mV | 0.551 mV | ff_hot, vcm 0.55 V |
+| kickback_bare_peak (stretch, no neutralization) | at most 0.98 mV | 1.082 mV | tt |
+| kickback_bare (stretch, no neutralization) | at most 0.6 mV | 0.0300 mV | tt |
+| comparator's kickback_peak on its short deck | at most 0.98 mV | 0.173 mV | ff_hot (comparator configuration) |
+| bootstrap's ron on its short deck | at most 150 ohm | 128.0 ohm | ss_cold (bootstrap configuration) |
+| stress_convert (project row) | at most 1.32 V | 1.434 V, not met | ff_hot (1.330 V at tt) |
+| stress_bootstrap (project row) | at most 1.32 V | 1.350 V, not met | ff_hot |
+| residual_next (project row) | at most 0.05 mV | 0.0597 mV, not met | ff_hot, vcm 0.55 V |
+| parasitic (project row) | at most 6 % | 6.298 %, not met; no value at ss_cold | ff_hot |
 
-At tt the converter gives codes 43, 177, 311, 445, 578, 712, 846 and 980 for the eight levels from
--7/8 to +7/8 of full scale (gain 1.045 from the top-plate parasitic). The rows of the model, the
-logic bench and the flow are not built yet and stand in `signoff/pending` with the three rows not
-met. Tables by corner: `docs/results.md`; datasheet: `docs/datasheet.md`; review status:
+At tt the converter gives codes 39, 174, 309, 444, 579, 714, 849 and 984 for the eight levels
+from -7/8 to +7/8 of full scale, and the first conversion after power-up gives 39 too. The gain
+of 1.049 to 1.057 from the top-plate parasitic makes the measured full scale 1.892 to 1.906 V
+(LSB 1.848 to 1.861 mV) against the nominal 2.0 V; the -1 dBFS input of 0.891 V peak fits inside
+it. The four rows not met stand in `signoff/pending` with their best figures and the records of
+three attempts each (`docs/attempts/`); so do the rows of the model, the logic bench and the
+flow, which are not built yet. Tables by corner: `docs/results.md`; datasheet:
+`docs/datasheet.md`; crossings of the ranges: `docs/crossings.md`; review status:
 `docs/design-review.md`.
 
 ## Setting up and running

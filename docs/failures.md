@@ -7,6 +7,10 @@
   and with them closed the boot capacitors' charge is unknown, so no DC solution is well posed
   (it failed at ss_cold even with the switches closed). Fix: the run starts discharged (uic), as
   at power-up, and a warm-up cycle charges the boot capacitors before the first measured sample.
+- With the drawn comparator the dac_weights run at ss_cold stopped at 3.14 us on a time step too
+  small at node vdd#branch, so the parasitic row had no value there (CI run of 2026-12-25).
+  Cause: not found; gmin 1e-11 and maxord 2 stopped at the same time point. Fix: rshunt of
+  1 Tohm on every node, with which the same run ends (p 5.21 % at ss_cold, a copy of that run).
 
 ## Comparator noise bench
 
