@@ -6,7 +6,7 @@ CI, and their misses are listed here as they came out.
 
 Netlists: comparator, bootstrap extracted from their layouts (capacitance); cdac, bp_driver, sa_latch on their schematics.
 
-Run: `signoff sim build/crossings/crossings.toml decision bootstrap dac_weights --corner ss_cold_hv,ff_hot_lv,ss_fast_passives,ff_slow_passives --samples 0 -j 4 --out build/crossings/run`, started 2026-12-25 19:08 UTC, 35 minutes.
+Run: `signoff sim build/crossings/crossings.toml decision bootstrap dac_weights --corner ss_cold_hv,ff_hot_lv,ss_fast_passives,ff_slow_passives --samples 0 -j 4 --out build/crossings/run`, started 2026-12-25 22:33 UTC, 14 minutes.
 
 | corner | process | vdd (V) | temperature (C) | passives | case |
 |---|---|---|---|---|---|
@@ -19,8 +19,8 @@ Run: `signoff sim build/crossings/crossings.toml decision bootstrap dac_weights 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Decision time at 1 mV overdrive, at each input common mode the switching presents | at most 5 | 1.2909 | ns | ss_fast_passives vcm=0.55 | 0.4305 | 1.2909 | met on the schematic |
-| Largest terminal difference of any bootstrap device from power-up | at most 1.32 | 1.358 | V | ff_slow_passives | 1.1256 | 1.358 | missed on the schematic |
-| Outputs parted to clkc falling at the comparator, the self-timed clock gate | at most 1.5 | 0.7527 | ns | ss_fast_passives vcm=0.55 | 0.3215 | 0.7527 | met on the schematic |
-| Trip point shift between the two held previous decisions | at most 0.2 | 0.0018679 | mV | ff_slow_passives vcm=0.65 | 5e-05 | 0.0018679 | met on the schematic |
-| Top-plate parasitic over the array, comparator and switches on the plate | at most 6 | 7.3062 | % | ff_hot_lv | 6.004 | 7.3062 | missed on the schematic |
+| Decision time at 1 mV overdrive, at each input common mode the switching presents | at most 5 | 1.2922 | ns | ss_fast_passives vcm=0.55 | 0.431 | 1.2922 | met on the schematic |
+| Top-plate parasitic over the array, comparator and switches on the plate | at most 6 | 6.3232 | % | ff_hot_lv | 5.1903 | 6.3232 | missed on the schematic |
+| Largest terminal difference of any bootstrap device from power-up | at most 1.32 | 1.3527 | V | ff_slow_passives | 1.1257 | 1.3527 | missed on the schematic |
+| Outputs parted to clkc falling at the comparator, the self-timed clock gate | at most 1.5 | 0.6914 | ns | ss_fast_passives vcm=0.55 | 0.2912 | 0.6914 | met on the schematic |
+| Trip point shift between the two held previous decisions | at most 0.2 | 0.005697 | mV | ff_slow_passives vcm=0.65 | 0.0001207 | 0.005697 | met on the schematic |
