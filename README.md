@@ -58,7 +58,7 @@ signed off. "Worst" is over the corners tt, ss_cold, ss_hot and ff_hot unless a 
 | stress_convert (project row) | at most 1.32 V | 1.434 V, not met | ff_hot (1.330 V at tt) |
 | stress_bootstrap (project row) | at most 1.32 V | 1.350 V, not met | ff_hot |
 | residual_next (project row) | at most 0.05 mV | 0.0597 mV, not met | ff_hot, vcm 0.55 V |
-| parasitic (project row) | at most 6 % | 6.298 %, not met; no value at ss_cold | ff_hot |
+| parasitic (project row) | at most 6 % | 6.301 %, not met | ff_hot |
 
 At tt the converter gives codes 39, 174, 309, 444, 579, 714, 849 and 984 for the eight levels
 from -7/8 to +7/8 of full scale, and the first conversion after power-up gives 39 too. The gain

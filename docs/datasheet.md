@@ -91,7 +91,7 @@ input common modes 0.55, 0.60 and 0.65 V unless one corner is named.
 | peak plate excursion within 3 ns of clkc, 1 and 10 mV | 0.98 mV | 0.551 mV | ff_hot, 0.55 V |
 | the same at tt, 0.60 V, neutralized and bare latch | | 0.357 mV and 1.082 mV | tt |
 | kickback residue T/2 after a decision, bare latch | 0.6 mV | 0.0300 mV | tt |
-| top-plate parasitic | 6 % | 6.298 %, not met (ss_cold: no value, the run stopped) | ff_hot |
+| top-plate parasitic | 6 % | 6.301 %, not met | ff_hot |
 | sampling switch off to first decision | at least 10 ns | 16.81 ns | ss_hot |
 | switch on-resistance (bootstrap bench) | | 65.3 to 129.6 ohm | ff_hot to ss_hot |
 | largest terminal difference, converting | 1.32 V | 1.434 V at ff_hot, 1.330 V at tt, not met | |
@@ -99,7 +99,10 @@ input common modes 0.55, 0.60 and 0.65 V unless one corner is named.
 
 The rows not met stand in `signoff/pending` with their best figure, and their three attempts are
 recorded in `docs/attempts/`. The tables by corner are in the results page, made by `make plots`
-from the run; the crossings of the operating ranges are in the crossings page.
+from the run. At the crossings of the operating ranges (crossings page, run of 2026-12-25 on the
+same layouts) the decision time is 1.292 ns at worst (ss_fast_passives, 0.55 V), and two rows
+miss that are open at the locked corners too: the parasitic, 6.32 % at ff_hot_lv, and the
+bootstrap's terminal difference, 1.353 V at ff_slow_passives.
 
 ### Full scale and LSB
 
@@ -162,16 +165,16 @@ folder, one thread a run, 8 runs at a time.
 
 | bench | runs | seconds a run |
 |---|---|---|
-| convert | 7 | 520 to 646 |
-| kickback | 22 | 124 to 147 |
-| decision | 22 | 193 to 225 |
-| decision_sweep | 1 | 335 |
-| dac_weights | 4 | 162 to 238 |
-| kickback_bare | 1 | 102 |
+| convert | 7 | 490 to 597 |
+| kickback | 22 | 123 to 138 |
+| decision | 22 | 192 to 214 |
+| decision_sweep | 1 | 322 |
+| dac_weights | 4 | 157 to 225 |
+| kickback_bare | 1 | 97 |
 | bootstrap | 4 | 9 to 10 |
-| noise | 3 | 7 to 9 |
+| noise | 3 | 7 to 8 |
 
-The whole specification check took 1695 s, and CI as a whole 30 min 9 s on 8 cores, with the
-comparator's and the bootstrap's configurations (their faults included) before it. In that run
-the mismatch samples of the decision bench and dac_weights started last, after the convert runs,
-and ran with the machine part idle; the rows are now ordered so that they start first.
+The whole specification check took 1682 s, and CI as a whole 29 min 43 s on 8 cores, with the
+comparator's and the bootstrap's configurations (their faults included) before it. The project's
+rows are ordered so that the long runs (convert, the decision bench's mismatch samples,
+dac_weights, the decision sweep) start before the short ones.

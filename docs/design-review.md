@@ -14,13 +14,13 @@ schematic, at the corner named.
 | R3 | Residue adding into later decisions | `kickback`: project row `residual_next`, the residue just before the next decision, every overdrive, at most 0.05 mV; M11 precharges the common source | 0.0076 to 0.0078 mV at tt, 0.029 to 0.041 mV at ss; 0.0597 mV at ff_hot, vcm 0.55 V | open at ff_hot: listed in `signoff/pending` with three attempts |
 | R4 | Kickback read while the reset was under way | `kickback`: the decision instant is the outputs 50 % apart; residue read T/2 later and just before the next clkc; a decision that never parts fails the run (`tests/test_kickback.py`). `decision`: project row `clkc_off`, outputs parted to clkc falling, at most 1.5 ns | clkc falls 0.29 ns (ff_hot) to 0.69 ns (ss_cold) after the outputs part | met |
 | R5 | Kickback bench stopped at 100 mV | `kickback`: 1, 10, 100 mV, 0.3, 0.6, 0.9 V of both signs, three decisions each, at vcm 0.55, 0.60 and 0.65 V; table of every decision in `kickback_table.csv` | worst overdrive 0.9 V at every corner | done |
-| R6 | Model without the top-plate parasitic | `dac_weights`: steps on the loaded plate with the held charge; project row `parasitic`, `p_pct` at most 6 % | 5.21 % (ss_hot) to 6.30 % (ff_hot); no value at ss_cold, where the transient stopped on a time step too small | open: listed in `signoff/pending` with three attempts; the model part comes with the model |
+| R6 | Model without the top-plate parasitic | `dac_weights`: steps on the loaded plate with the held charge; project row `parasitic`, `p_pct` at most 6 % | 5.21 % (ss_cold) to 6.30 % (ff_hot), 5.70 % at tt | open: listed in `signoff/pending` with three attempts; the model part comes with the model |
 | R7 | DNL from the -1 dBFS record | code-density record of the model | none | not built: the model comes next |
 | R8 | SR latch loading the outputs | kit inverter on each comparator output (`spice/cmp_logic.spice`); `decision`: project row `hysteresis`, at most 0.2 mV | 0.0003 mV at tt to 0.0040 mV at ff_hot | met |
 | R9 | Decision bench without the trip point | `decision`: the trip point is found first by bisection with each held previous decision, then trip plus and minus 1 mV of both signs, polarity checked; project row `offset_sigma` over 10 mismatch samples | t_dec 0.43 ns (ff_hot) to 1.28 ns (ss_cold), limit 5 ns; offset sigma 2.23 mV, limit 2.5 mV | met |
 | R10 | Noise at a chance operating point | `noise`: latch nodes held at their mid-integration levels from a transient of the same deck; a transient-fallback operating point fails the run (`tests/test_noise.py`) | 0.211 mV at tt, limit 0.5 mV | met |
 | R11 | Logic power budget | flow `power_uw`; sar_ctrl has 26 flip-flops (`tests/test_logic_size.py`, Yosys) | 26 flip-flops | flop count done; flow not built |
-| R12 | CI time | one transient a run; the bare latch at tt only; bench times in the datasheet. `convert` is listed first in the configuration, but signoff starts benches in the order of the specification's rows, so it starts after the comparator benches | CI 30 min 9 s on 8 cores, of which the whole `signoff run` of the converter 1695 s; the rows are now ordered so the longest runs start first | just over 30 minutes in that run; the model, flow and faults still to come must fit |
+| R12 | CI time | one transient a run; the bare latch at tt only; bench times in the datasheet. `convert` is listed first in the configuration, but signoff starts benches in the order of the specification's rows, so it starts after the comparator benches | CI 29 min 43 s on 8 cores, of which the whole `signoff run` of the converter 1682 s; the rows are ordered so that the longest runs start first | within 30 minutes, with little room: the model, flow and faults still to come must fit |
 | S1 | One averaged step a bit | `dac_weights` prints `step_p8` to `step_p0` and `step_n8` to `step_n0`, each measured in its own direction (`tests/test_weights.py`, unequal steps in both orders) | bit 8: 242.216 LSB at tt, equal both ways (no mismatch in the schematic) | bench done; the model must apply the step that sp[k] or sn[k] selects: listed under `model` in `signoff/pending` |
 | R13 | DAC controls decoded from the binary count | `rtl/sar_ctrl.sv`: one flop a half pair (`p_higher`, `n_higher`), gated by `dvalid` or `smp`, two flops that never change at the same edge; `tests/test_sar_ctrl_edges.py` (Icarus) checks at every clock edge that no DAC gate sees two inputs change, that the DAC never moves while the switches track, and that `dout` holds from `dvalid` rising to the next rise | 26 flip-flops; 0 failures over 39 conversions | RTL done; the hardened netlist's timing check comes with the flow |
 | R14 | First conversion after power-up thrown away | `convert`: project row `first_conversion`, the first code's distance from the same level converted later, at most 1 LSB; the bootstrap bench's first track opens 36 ns after the supply ramp, as in the converter | first code 39 at tt, 0 LSB from the same level later; 1 LSB at ss_hot; bootstrap first-track error under 0.001 mV | met |

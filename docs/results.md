@@ -20,15 +20,16 @@ gives the worst of them.
 | first_conversion | LSB | 0 | 0 | 1 | 0 |
 | over_range |  | 1023 | 1023 | 1023 | 1023 |
 | levels_mismatch | LSB | 0.726 |  |  |  |
+| offset_sigma | mV | 2.229 |  |  |  |
+| parasitic | % | 5.702 | 5.209 | 5.215 | 6.301 |
+| decision_time_small | ns | 0.9508 |  |  |  |
 | stress_convert | V | 1.33 | 1.228 | 1.211 | 1.434 |
 | stress_bootstrap | V | 1.229 | 1.14 | 1.127 | 1.35 |
 | residual_next | mV | 0.00784 | 0.03221 | 0.04141 | 0.05971 |
 | kickback_peak | mV | 0.4139 | 0.3036 | 0.2653 | 0.5512 |
 | kickback_bare_peak | mV | 1.082 |  |  |  |
 | clkc_off | ns | 0.4161 | 0.6919 | 0.6689 | 0.2941 |
-| decision_time_small | ns | 0.9508 |  |  |  |
 | hysteresis | mV | 0.0003301 | 0.003709 | 0.003752 | 0.004026 |
-| offset_sigma | mV | 2.229 |  |  |  |
 | kickback_bare | mV | 0.02998 |  |  |  |
 
 ## Eight levels on transistors
