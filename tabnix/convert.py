@@ -66,7 +66,8 @@ def conversions():
 
     The first conversion after power-up repeats the first level and is judged
     against it. The last one lies beyond full scale: its code must saturate, and
-    the DAC reset after it kicks the bottom plates hardest.
+    the track after it, which opens onto plates far from the input, kicks the
+    bottom plates hardest.
     """
     return [LEVELS[0]] + LEVELS + [OVER_RANGE]
 

@@ -133,3 +133,15 @@
   not kept. Any overshoot of a rail-held node fails at ff_hot, so the row stays open with its
   best figure. (Runs of the kickback deck cut to 900 ns at ff_hot, vcm 0.55 V, all nodes of the
   comparator saved.)
+- A comparator layout with unequal Metal1 on dip and din gave an offset of about 8 mV once
+  extracted (recorded in the layout script's header), where the schematic gives none. Cause: Magic gives a shorted dummy (MN1 and MN2, source and drain on one net) the
+  Metal1 area of its net as junction area, so unequal Metal1 on dip and din became unequal
+  junctions. Fix: dip and din carry the same Metal1 in layout/comparator.tcl; the extracted offset
+  is now -0.034 mV at tt, vcm 0.6 V (CI run of 2026-12-25). The remaining offset comes from small
+  cs and vdd couplings that differ between dip and din, not yet traced (M11 at one end of row 3 is
+  suspected).
+- Once the comparator was extracted, stress_convert also failed at tt: 1.330 V on M4's drain
+  (outp) to bulk, at 4663 ns in convert, during the over-range conversion, against 1.293 V on the
+  schematic. Cause: the extracted couplings of the drawn latch, the only change between the two
+  figures, raise outp's overshoot over vdd at the clkc rise.
+  Not mended: it is the same overshoot as at ff_hot, whose attempts are in docs/attempts/.
