@@ -38,10 +38,8 @@ Rinn srcn vinn 100
 * switches, each with the other input on its dummy; ammeters on the plates
 Xbootp vinp outp vinn smpk vddp 0 bootstrap
 Xbootn vinn outn vinp smpk vddn 0 bootstrap
-* each isolated p-well's two junctions, which Magic does not extract: the kit's isolbox
-* at the drawn deep n-well's size, which layout/bootstrap.tcl prints
-Xwellp xbootp.cn xbootp.cp 0 isolbox l=14.15u w=8.2u
-Xwelln xbootn.cn xbootn.cp 0 isolbox l=14.15u w=8.2u
+* each isolated p-well's two junctions, which Magic does not extract
+.include $ROOT/spice/bootstrap_wells.spice
 Vmp outp topp 0
 Vmn outn topn 0
 

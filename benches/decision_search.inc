@@ -62,6 +62,8 @@ Xsmp2 smpb smpa vdd 0 sg13g2_buf_8
 * sampling switches
 Xbootp vinp topp vinn smpb vdd 0 bootstrap
 Xbootn vinn topn vinp smpb vdd 0 bootstrap
+* their isolated wells' junctions, which extraction leaves out
+.include $ROOT/spice/bootstrap_wells.spice
 
 * start the floating plates, the boot capacitors and the result latch defined
 .ic v(topp)={vcm} v(topn)={vcm} v(xbootp.cp)={vdd} v(xbootn.cp)={vdd}

@@ -61,5 +61,7 @@ Rinn srcn vinn 100
 * sampling switches and arrays at their reset pattern
 Xbootp vinp topp vinn smpb vdd 0 bootstrap
 Xbootn vinn topn vinp smpb vdd 0 bootstrap
+* their isolated wells' junctions, which extraction leaves out
+.include $ROOT/spice/bootstrap_wells.spice
 Xdacp topp vref vref vref vref vref vref vref vref 0 0 0 0 0 0 0 0 vref 0 cdac
 Xdacn topn vref vref vref vref vref vref vref vref 0 0 0 0 0 0 0 0 vref 0 cdac

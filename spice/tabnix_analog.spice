@@ -14,6 +14,9 @@ Xsmp1 smpa smp vdd vss sg13g2_buf_2
 Xsmp2 smpb smpa vdd vss sg13g2_buf_8
 Xbootp vinp topp vinn smpb vdd vss bootstrap
 Xbootn vinn topn vinp smpb vdd vss bootstrap
+* their isolated wells' junctions, which extraction leaves out (vss is the substrate)
+Xwellp xbootp.cn xbootp.cp vss isolbox l=14.15u w=8.2u
+Xwelln xbootn.cn xbootn.cp vss isolbox l=14.15u w=8.2u
 
 * arrays
 Xdacp topp bhp8 bhp7 bhp6 bhp5 bhp4 bhp3 bhp2 bhp1

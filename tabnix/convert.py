@@ -30,6 +30,7 @@ REFERENCE_OHM = 10
 STEP_S = 0.1e-9
 # largest time step where the waves are quiet; the edges still take steps of a few ps
 MAX_STEP_S = 0.5e-9
+WAIT_MINUTES = 25
 # the switch's gate to bulk is exempt from the stress limit while its channel is on
 EXEMPT = ("g=xanalog.xbootp.gate,b=0:g-b:on=0.1", "g=xanalog.xbootn.gate,b=0:g-b:on=0.1")
 
@@ -272,13 +273,25 @@ def run(folder, header, netlist, cosim, vdd, vref, logic):
     data = folder / "convert.dat"
     data.unlink(missing_ok=True)
 
-    print("convert: simulating", file=sys.stderr, flush=True)
+    print(f"convert: simulating {stop_time() * 1e6:.2f} us in ngspice ({folder / 'convert.log'})",
+          file=sys.stderr, flush=True)
     began = clock.monotonic()
     with open(folder / "convert.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "convert.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", "convert.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        # report once a minute, for at most the bench's 25 minutes
+        for minute in range(1, WAIT_MINUTES + 1):
+            try:
+                process.wait(timeout=60)
+                break
+            except subprocess.TimeoutExpired:
+                print(f"convert: ngspice still running, {minute} min", file=sys.stderr, flush=True)
+        else:
+            process.kill()
+            process.wait()
+            raise RuntimeError(f"ngspice did not end within {WAIT_MINUTES} minutes")
     text = (folder / "convert.log").read_text(errors="replace")
-    if result.returncode != 0 or "error" in text.lower().replace("reltol", ""):
-        raise RuntimeError(f"ngspice failed (exit {result.returncode}); see {folder / 'convert.log'}")
+    if process.returncode != 0 or "error" in text.lower().replace("reltol", ""):
+        raise RuntimeError(f"ngspice failed (exit {process.returncode}); see {folder / 'convert.log'}")
     print(f"convert: simulated in {clock.monotonic() - began:.0f} s", file=sys.stderr, flush=True)
 
     time, waves = read_wrdata(data, WAVES + [f"node:{node}" for node in nodes])

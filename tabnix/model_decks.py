@@ -266,6 +266,7 @@ rinn srcn vinn {SOURCE_OHM}
 
 xbootp vinp topp vinn smpb vdd 0 bootstrap
 xbootn vinn topn vinp smpb vdd 0 bootstrap
+.include {ROOT / 'spice' / 'bootstrap_wells.spice'}
 xdacp topp vref vref vref vref vref vref vref vref 0 0 0 0 0 0 0 0 vref 0 cdac
 xdacn topn vref vref vref vref vref vref vref vref 0 0 0 0 0 0 0 0 vref 0 cdac
 xcmp topp topn clkc outp outn vdd 0 comparator
