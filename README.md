@@ -97,12 +97,19 @@ Magic, Verilator, Yosys, Icarus Verilog, OpenROAD with OpenSTA and OpenROAD-flow
 Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN passed
 everything except the items in `signoff/pending`.
 
-Build the netlists and the d_cosim library, then convert the eight DC levels at typical and print
-the codes:
+Build the netlists, the layouts and the d_cosim library, extract the drawn blocks, and convert
+the eight DC levels at typical once, on transistors with the nominal devices:
 
 ```
 make run
 ```
+
+It takes about 8 minutes and reports each step as it goes (once a minute while ngspice runs). It
+prints a table of the eight levels with their codes and each code's distance from the fitted line,
+then the gain, offset, first and over-range codes, power, hold margin and the largest terminal
+difference, and names every row of these figures that stands open in `signoff/pending`, with its
+reason. It ends 0 once the simulation has run and every figure is there, and fails when a
+simulation fails or a figure is missing. It judges no row: only `make test` signs off.
 
 Run the measurements' tests and the whole sign-off, as CI does:
 

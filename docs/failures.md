@@ -105,6 +105,14 @@
 - The PMOS of the bit-8 low-half driver saw 1.33 V from drain to gate at tt. Cause: its gate swung
   to vdd from a kit inverter on vdd while a DAC move kicked its drain to -0.13 V. Fix: the 34
   pre-drivers run from vref, so the gate swings to the PMOS source.
+- `make run` on a clean clone with an empty HOME ran eight minutes with no output, converted
+  three mismatch samples besides the nominal run and ended in a make error. Cause: it ran the
+  convert bench through `signoff sim`, which runs every row of that bench (the mismatch row's
+  samples too), captures the bench's output and exits 1 on a row that misses (stress_convert,
+  1.331 V at tt, an open row). Fix: `make run` runs `python3 -m tabnix.run`, which extracts the
+  drawn blocks, converts once at the nominal corner, reports each step and once a minute while
+  ngspice runs, prints the codes with gain, offset and power, and names the open rows of its
+  figures with their reasons (make run, tt, 516 s, 2026-12-26).
 
 ## Comparator and its logic
 
