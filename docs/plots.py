@@ -167,6 +167,31 @@ def layouts(root):
         view.save_image(str(HERE / f"{cell}_layout.png"), 900, 600)
 
 
+def cdac_layout(root):
+    """The drawn array, rendered by KLayout with the kit's layer colours; TopMetal1 left out so
+    that the plates, lanes and sheets under the top plate's strips show."""
+    import klayout.lay as lay
+
+    colours = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+    gds = root / "build/layout/cdac.gds"
+    if not gds.is_file():
+        raise SystemExit(f"plots: {gds} is missing (make layout)")
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(colours))
+    view.set_config("background-color", "#ffffff")
+    hidden = {(126, 0)}  # TopMetal1
+    layer = view.begin_layers()
+    while not layer.at_end():
+        node = layer.current()
+        if (node.source_layer, node.source_datatype) in hidden:
+            node.visible = False
+        layer.next()
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(HERE / "cdac_layout.png"), 900, 560)
+
+
 def main():
     run = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE.parent / "build/signoff/tabnix"
     spec = run / "spec"
@@ -178,8 +203,9 @@ def main():
     spectrum(spec)
     linearity(spec)
     layouts(HERE.parent)
-    print("plots: wrote kickback.png, levels.png, decision.png, spectrum.png, linearity.png, comparator_layout.png and "
-          f"bootstrap_layout.png in {HERE}")
+    cdac_layout(HERE.parent)
+    print("plots: wrote kickback.png, levels.png, decision.png, spectrum.png, linearity.png, comparator_layout.png, "
+          f"bootstrap_layout.png and cdac_layout.png in {HERE}")
 
 
 if __name__ == "__main__":
