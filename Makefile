@@ -50,9 +50,9 @@ $(MODEL): rtl/sar_ctrl.sv rtl/clock_gate.sv model/tabnix_model.sv model/model_to
 	  --top-module model_top -o model_top ../../rtl/clock_gate.sv ../../rtl/sar_ctrl.sv \
 	  ../../model/tabnix_model.sv ../../model/model_top.sv > verilator.log 2>&1 || { cat verilator.log; exit 1; }
 
-# eight levels at typical, on transistors
+# eight levels at typical on transistors, the drawn blocks extracted; the nominal devices only
 run: all
-	signoff sim signoff/tabnix.toml convert --corner tt
+	python3 -m tabnix.run --corner tt
 
 # CI: measurements, then every sign-off configuration
 test: all pytest signoff
@@ -81,6 +81,12 @@ clean:
 # shortest block benches at the crossings of the ranges, outside CI
 crossings: all
 	python3 -m tabnix.crossings
+
+# comparator runs outside CI: the dummies' width sweep, neutralized, bare and same-side,
+# and the drawn junctions' stand-in; tables in build/comparator, docs/comparator_runs.md
+.PHONY: comparator_runs
+comparator_runs: netlists layout
+	python3 -m tabnix.cmp_runs all
 
 # datasheet plots and tables from the last sign-off run
 plots:

@@ -5,14 +5,9 @@ Kickback residue of the bare StrongARM latch on floating CDAC top plates
 * tolerances, overdrives, supplies, clock, windows, input steps, switches and arrays
 .include $ROOT/benches/kickback_common.spice
 
-* bare latch: no neutralization, no common-source precharge
+* bare latch: the comparator's own latch, M11 and Meq included, without MN1 and MN2;
+* schematic, no wire loads, as the schematic comparator
 Xlatch topp topn clkc outp outn dip din cs vdd 0 sa_latch
-* wire loads: estimates for the undrawn bare latch (the drawn comparator's come from extraction)
-Cw_dip dip 0 1f
-Cw_din din 0 1f
-Cw_outp outp 0 2f
-Cw_outn outn 0 2f
-Cw_cs cs 0 1f
 
 Xlogic outp outn clkb cen clkc cmp valid vdd 0 cmp_logic
 

@@ -11,8 +11,12 @@
 # each input gate is one contact under a small Metal1 pad, and runs on Metal2 to tracks on
 # Metal3, which has the least capacitance per um of the low metals (Magic's extraction of a
 # 0.2 um line beside another 1.2 um away: 67 aF/um in all, 81 on Metal2, 90 on Metal1).
-# Magic's extraction gives a shorted dummy the Metal1 area of its net as junction area:
-# dip and din must carry the same Metal1, or the comparator gains an offset (8 mV seen).
+# Magic finds one source/drain terminal on a device whose source and drain are one net
+# (MN1, MN2, the end dummies): it reports that side's junction, and ext2spice gives the
+# missing side of one finger the area and perimeter of the net's Metal1 (21.1 um2 and
+# 179 um on dip and on din), and 0 on the others. dip and din must carry the same Metal1,
+# or the comparator gains an offset (8 mV seen); the drawn junctions are simulated outside
+# the sign-off.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
@@ -24,6 +28,7 @@ set space 0.30    ;# between tracks: above the 0.24 of a wide line
 set gap 0.50      ;# between devices of a row: room for a gate stub
 set unit_gap 0.34 ;# between units of the input array
 set input_l 0.40  ;# gate length of the input array (M1, M2, MN1, MN2, end dummies), as drawn in the schematics
+set dummy_w 0.75  ;# finger width of MN1 and MN2: the schematic's w over ng
 set gate_track 0.20 ;# input gate track on Metal3: the narrowest
 set gate_split 2.80 ;# between the near and the far input gate level, centre to centre
 set cut 0.20      ;# via as Magic draws it (0.19 cut)
@@ -46,15 +51,15 @@ proc via {layer x y} {
 
 # one generated cell per kind and size: no gate contacts and no vias, those are drawn here
 set made [dict create]
-proc device_cell {kind nf l} {
-    if {![dict exists $::made $kind,$nf,$l]} {
+proc device_cell {kind nf l {w 1.0}} {
+    if {![dict exists $::made $kind,$nf,$l,$w]} {
         set p [dict merge [sg13g2::sg13_lv_${kind}_defaults] \
-            [list w 1.0 l $l nf $nf m 1 guard 0 topc 0 botc 0 doports 0 \
+            [list w $w l $l nf $nf m 1 guard 0 topc 0 botc 0 doports 0 \
                  viasrc 0 viadrn 0 viagate 0]]
-        dict set ::made $kind,$nf,$l [magic::gencell_makecell sg13g2::sg13_lv_$kind {*}$p]
+        dict set ::made $kind,$nf,$l,$w [magic::gencell_makecell sg13g2::sg13_lv_$kind {*}$p]
         load draft
     }
-    return [dict get $::made $kind,$nf,$l]
+    return [dict get $::made $kind,$nf,$l,$w]
 }
 
 # width of nf fingers of length l: contact pitch l + 0.38, 0.15 beyond the end contacts
@@ -62,10 +67,11 @@ proc device_width {nf l} {return [expr {$nf * ($l + 0.38) + 0.30}]}
 
 # A device centred at (x, y). nets: the net of each contact column, west to east; gate:
 # the gate net; side: +1 for the gates to the north, -1 south. Records each contact in
-# ::stripes and the gate stub in ::stubs as {x y net}.
-proc device {name kind nf l nets gate x y side {pad 0}} {
+# ::stripes and the gate stub in ::stubs as {x y net}. w: finger width, at most 1 um; a
+# narrower device's fingers reach the bar of a 1 um one.
+proc device {name kind nf l nets gate x y side {pad 0} {w 1.0}} {
     box ${x}um ${y}um ${x}um ${y}um
-    getcell [device_cell $kind $nf $l] child 0 0 parent [snap $x]um [snap $y]um
+    getcell [device_cell $kind $nf $l $w] child 0 0 parent [snap $x]um [snap $y]um
     set pitch [expr {$l + 0.38}]
     for {set k 0} {$k <= $nf} {incr k} {
         lappend ::stripes [list [expr {$x + ($k - $nf / 2.0) * $pitch}] $y [lindex $nets $k]]
@@ -74,6 +80,14 @@ proc device {name kind nf l nets gate x y side {pad 0}} {
     set first [expr {$x + (0.5 - $nf / 2.0) * $pitch}]
     set last [expr {$x + ($nf - 0.5 - $nf / 2.0) * $pitch}]
     set half [expr {max($l / 2.0, 0.15)}]
+    if {$w < 1.0} {
+        for {set k 0} {$k < $nf} {incr k} {
+            set xg [expr {$first + $k * $pitch}]
+            set ya [expr {$y + $side * ($w / 2.0 + 0.05)}]
+            set yb [expr {$y + $side * 0.70}]
+            rect poly [expr {$xg - $l / 2.0}] [expr {min($ya, $yb)}] [expr {$xg + $l / 2.0}] [expr {max($ya, $yb)}]
+        }
+    }
     set y0 [expr {$y + $side * 0.68}]
     set y1 [expr {$y + $side * 0.98}]
     set yc [expr {($y0 + $y1) / 2.0}]
@@ -92,7 +106,7 @@ proc device {name kind nf l nets gate x y side {pad 0}} {
 }
 
 # Place a row of devices west to east, centred on x = 0, with gaps between them; returns
-# the half width. Each entry: name kind nf l nets gate
+# the half width. Each entry: name kind nf l nets gate, and the finger width if not 1 um
 proc row {entries y side spacing {pad 0}} {
     set total [expr {-$spacing}]
     foreach e $entries {
@@ -100,9 +114,10 @@ proc row {entries y side spacing {pad 0}} {
     }
     set x [expr {-$total / 2.0}]
     foreach e $entries {
-        lassign $e name kind nf l nets gate
+        lassign $e name kind nf l nets gate fw
+        if {$fw eq ""} {set fw 1.0}
         set w [device_width $nf $l]
-        device $name $kind $nf $l $nets $gate [expr {$x + $w / 2.0}] $y $side $pad
+        device $name $kind $nf $l $nets $gate [expr {$x + $w / 2.0}] $y $side $pad $fw
         set x [expr {$x + $w + $spacing}]
     }
     return [expr {$total / 2.0}]
@@ -199,7 +214,7 @@ set ends {}
 set gspans {}
 
 # Row 1: input pair M1 (A) and M2 (B), 8 units of 2 fingers each, and the dummies MN1 (C,
-# gate inp on din) and MN2 (D, gate inn on dip), 4 units each. The west half is
+# gate inp on din) and MN2 (D, gate inn on dip), 4 units each of fingers dummy_w wide. The west half is
 # A B B A C D D C A B B A, in which A and B, and C and D, share one centroid; the east
 # half is the west mirrored with the sides swapped. So every device's centroid is at the
 # centre, and mirroring the row while swapping the sides leaves it as it is: MN1 sits
@@ -217,7 +232,8 @@ set pattern [concat E $west $east E]
 set entries {}
 foreach u $pattern {
     lassign [dict get $unit $u] name nets gate
-    lappend entries [list $name nmos 2 $input_l $nets $gate]
+    set fw [expr {$name in {MN1 MN2} ? $dummy_w : 1.0}]
+    lappend entries [list $name nmos 2 $input_l $nets $gate $fw]
 }
 set y1 0.0
 set half1 [row $entries $y1 -1 $unit_gap 1]

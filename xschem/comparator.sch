@@ -23,20 +23,14 @@ C {lab_pin.sym} -80 130 0 0 {name=l7 lab=din}
 C {lab_pin.sym} -80 150 0 0 {name=l8 lab=cs}
 C {lab_pin.sym} -80 170 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} -80 190 0 0 {name=l10 lab=vss}
-T {bare StrongARM latch} 80 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 270 0 0 {name=l11 lab=vdd}
-C {lab_pin.sym} 20 330 0 0 {name=l12 lab=cs}
-C {lab_pin.sym} -20 300 0 0 {name=l13 lab=clk}
-C {lab_pin.sym} 20 300 0 0 {name=l14 lab=vdd}
-T {M11: 1u, cs at vdd each reset: no memory of the last decision} 80 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 420 0 0 {name=MN1 l=0.4u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sa_latch: the bare latch, M1 to M11 and Meq; this cell adds MN1 and MN2 only} 80 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 420 0 0 {name=MN1 l=0.4u w=6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 390 0 0 {name=l15 lab=din}
 C {lab_pin.sym} 20 450 0 0 {name=l16 lab=din}
 C {lab_pin.sym} -20 420 0 0 {name=l17 lab=inp}
 C {lab_pin.sym} 20 420 0 0 {name=l18 lab=vss}
-T {MN1: 8 x 1u/0.4u, half of M1: cancels its Cgd} 80 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 540 0 0 {name=MN2 l=0.4u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN1: 8 x 0.75u/0.4u, 3/8 of M1: sized for the worst of 1 and 10 mV of both signs, worst peak 0.276 mV at tt and 0.316 mV at ff_hot against 0.383 and 0.551 mV at 8 x 1u (comparator_peak deck, schematic comparator, vcm 0.6 V, 2026-12-26); 0.7x gave 1 percent less, with less margin at 1 mV} 80 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 540 0 0 {name=MN2 l=0.4u w=6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 510 0 0 {name=l19 lab=dip}
 C {lab_pin.sym} 20 570 0 0 {name=l20 lab=dip}
 C {lab_pin.sym} -20 540 0 0 {name=l21 lab=inn}

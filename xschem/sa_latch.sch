@@ -81,6 +81,12 @@ C {lab_pin.sym} 20 1230 0 0 {name=l42 lab=vss}
 C {lab_pin.sym} -20 1200 0 0 {name=l43 lab=clk}
 C {lab_pin.sym} 20 1200 0 0 {name=l44 lab=vss}
 T {Mtail: 4u, cs low 0.3 ns after clk rises} 80 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1410 0 0 {name=l67 lab=vdd}
+C {lab_pin.sym} 20 1470 0 0 {name=l68 lab=cs}
+C {lab_pin.sym} -20 1440 0 0 {name=l69 lab=clk}
+C {lab_pin.sym} 20 1440 0 0 {name=l70 lab=vdd}
+T {M11: 1u, cs at vdd each reset: no memory of the last decision} 80 1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=Meq l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1290 0 0 {name=l63 lab=outn}
 C {lab_pin.sym} 20 1350 0 0 {name=l64 lab=outp}
