@@ -199,3 +199,38 @@
   configurations run at once, the project rows start the longest runs first, and the array
   fault builds only what its row needs: 25 min 50 s (commit 743db6a). One run of nearly the
   same tree took 29 min 48 s (commit a686fd7): the margin depends on the machine's speed.
+- One finger of MN1 and of MN2 was extracted with as = 21.5 um2 and ps = 182 um, the others with
+  0 (CI run of 2026-12-26). Cause: Magic records a device whose source and drain are one net with a
+  single terminal that carries one side's area, and ext2spice gives the missing side the net's
+  whole Metal1 area and perimeter once a net (21.54 um2 on din, read from the .ext file). The earlier
+  note on unequal Metal1 was right about the cause. Fix: none in the layout, since every finger
+  shorted by design lacks its second terminal; a tool row in `signoff/pending` with the stand-in
+  `make comparator_runs`. With the false junctions replaced by the drawn ones, the 13.0 fF that
+  extraction puts between dip and din halves the integration gain (1.96 to 1.02) and the noise
+  estimate reads 0.346 mV at tt, vcm 0.55 V (0.272 mV with that capacitor removed); under the
+  0.5 mV row, not mended.
+- MN1 and MN2 at half the input pair's width matched the 1 mV kick but over-cancelled at 10 mV:
+  worst peak 0.383 mV at tt and 0.551 mV at ff_hot (comparator_peak deck, schematic comparator,
+  vcm 0.6 V, 2026-12-26). Cause: at 10 mV the drains part early and the dummies' overlap outweighs
+  the input pair's. Fix: 8 fingers of 0.75 um, worst 0.276 mV at tt and 0.316 mV at ff_hot; below
+  0.8 of the old width the 10 mV peak stays near 0.27 mV at tt (sizing table in
+  `docs/comparator_runs.md`).
+- The first `make comparator_runs` stopped at the same-side wiring. Cause: signoff exits 1 on a
+  missed row, which that wiring is meant to give. Fix: the script takes a run as failed only when
+  it leaves no run folder or prints no figure.
+
+## CDAC array layout
+
+- The outer columns took 0.15 fF a unit more coupling to the top plate (bl8 4.9 fF, about 1 LSB).
+  Cause: the TopMetal1 bar that joins the rows ran 0.1 um from the outer plates. Fix: a vss Metal5
+  strip beside the outer columns, and the bars 8.1 um from the outer plates, beyond Magic's 8 um
+  side halo.
+- Bit 8 against the lower bits read 0.043 LSB off. Cause: Magic coupled each Metal4 bottom-plate
+  lane to the top strips through the gaps between plates (about 3 aF a strip edge), so the single
+  units took 0.03 fF more. Fix: Metal3 lanes under a vss Metal4 sheet with a hole only at each
+  unit's own via (0.028 LSB), then a vss Metal4 sheet beyond the side strip as well, since each
+  outer lane took 72 aF from bare TopMetal1 within its halo (0.0015 LSB; cdac_ratio, tt).
+- DRC M4.a failed on nine slivers. Cause: a via hole that left 0.08 um of the Metal4 sheet. Fix:
+  such a hole runs out to the sheet's edge.
+- The ratio bench read 510 LSB. Cause: ngspice does not substitute a loop variable in
+  `alter @v$net[acmag]`. Fix: one `alter` line a source.
