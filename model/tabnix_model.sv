@@ -11,8 +11,12 @@
 //   hold:       the plate difference follows the input by feedthrough*(vid - vid_sampled)
 //   arrays:     vd = vh + feedthrough term - sum step_p[k]*sp[k] + sum step_n[k]*sn[k]
 //   comparator: cmp = (vd + kick - trip + noise > 0) at each clkc rise,
-//               trip = offset +/- trip_shift/2 after a held 1 / 0,
+//               trip = offset +/- trip_shift/2 after a held 1 / 0
+//                      + sum shift_p[k]*sp[k] + shift_n[k]*sn[k] over the bits moved,
 //               noise of sigma_cmp a decision
+//   bit shifts: the comparator's common-mode kick, returned through the bottom-plate
+//               drivers at unequal rates, is a differential error that follows the
+//               bits moved; measured per bit and direction, the shifts add
 //   kickback:   after a decision of overdrive od, kick += residue(od), signed and
 //               cumulative until the next sample; residue from a table over od
 
@@ -39,6 +43,8 @@ module tabnix_model (
   real lag0 = 0.0, lag2 = 0.0;
   real feedthrough = 0.0;
   real offset = 0.0, trip_shift = 0.0;
+  real shift_p[9];  // trip shift while bit k is moved by sp (V)
+  real shift_n[9];  // and by sn
   real sigma_cmp = 0.0, sigma_ktc = 0.0;
   real kick_scale = 1.0;  // 1: the residue table as measured; 0: none
   int unsigned seed = 1;
@@ -98,6 +104,8 @@ module tabnix_model (
     for (int k = 0; k < 9; k++) begin
       step_p[k] = 1.0 * (2.0 ** k) / 512.0;
       step_n[k] = step_p[k];
+      shift_p[k] = 0.0;
+      shift_n[k] = 0.0;
     end
     if ($value$plusargs("params=%s", path)) begin
       fd = $fopen(path, "r");
@@ -110,6 +118,8 @@ module tabnix_model (
         end
         if (name.len() == 7 && name.substr(0, 5) == "step_p") step_p[name.substr(6, 6).atoi()] = value;
         else if (name.len() == 7 && name.substr(0, 5) == "step_n") step_n[name.substr(6, 6).atoi()] = value;
+        else if (name.len() == 8 && name.substr(0, 6) == "shift_p") shift_p[name.substr(7, 7).atoi()] = value;
+        else if (name.len() == 8 && name.substr(0, 6) == "shift_n") shift_n[name.substr(7, 7).atoi()] = value;
         else if (name.len() > 9 && name.substr(0, 8) == "table_od_") begin
           index = name.substr(9, name.len() - 1).atoi();
           if (index >= MaxTable) $fatal(1, "tabnix_model: %s beyond the table", name);
@@ -167,11 +177,22 @@ module tabnix_model (
     return vd;
   endfunction
 
+  // the trip's shift from the bits moved before this decision
+  function automatic real moved_shift();
+    real total;
+    total = 0.0;
+    for (int k = 0; k < 9; k++) begin
+      if (sp[k]) total += shift_p[k];
+      if (sn[k]) total += shift_n[k];
+    end
+    return total;
+  endfunction
+
   // a decision at each clkc rise (clk rises while cen is high); the latch holds it
   always @(posedge clk) begin
     real od;
     if (cen) begin
-      od = plates() + kick - (offset + (last_decision ? trip_shift : -trip_shift) / 2.0);
+      od = plates() + kick - (offset + (last_decision ? trip_shift : -trip_shift) / 2.0 + moved_shift());
       if (sigma_cmp > 0.0) od += sigma_cmp * normal();
       last_decision = od > 0.0;
       cmp <= last_decision;

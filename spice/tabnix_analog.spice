@@ -34,9 +34,12 @@ Xlogic outp outn clkb cen clkc cmp valid vdd vss cmp_logic
 * From vdd, bit 8's PMOS saw 1.33 V (gate at vdd, drain kicked to -0.13 V).
 
 * driver inputs: P higher (sp) drops P's high half and lifts N's low half
-* A driver's gate is under 10 fF (bit 7), so a 1x cell gives 10-90 % edges under
-* 50 ps at ss_cold; bit 8's gate, twice that, takes the 2x cells for the same edge
-* and keeps its shoot-through from vref as short as bit 7's.
+* A 1x cell gives 10-90 % edges under 50 ps at ss_cold into a gate under 10 fF (bit 7
+* at a quarter of today's size); bit 8's gate, twice that, took the 2x cells. The
+* cells stayed when bits 8 to 5 grew four times: with 8x, 4x and 2x cells for bits 8,
+* 7 and 6 the faster DAC reset kicked bit 4's bottom plate, 1.382 V from drain to
+* gate of its least-size PMOS (xbhn4, convert, tt, 2026-12-26). The larger
+* gates switch more slowly (edges not measured); the 17.9 ns settling is checked by convert.
 Xghp8 ghp8 sp8 vref vss sg13g2_buf_2
 Xghp7 ghp7 sp7 vref vss sg13g2_buf_1
 Xghp6 ghp6 sp6 vref vss sg13g2_buf_1
@@ -78,7 +81,7 @@ Xglp1 glp1 sn1 vref vss sg13g2_inv_1
 * Load a half: 5.15 fF a unit plus its estimated wire, taken whole (the series
 * top plate would lower it). Sized for R_on*C <= 1 ns at ss_cold with 30 %
 * margin: NMOS 0.86 kOhm um at 1.08 V gate drive, PMOS 2.8 kOhm um at 1.0 V
-* from vref, both at 10 mV across. Bits 8 to 5 are four times that size. Twice:
+* from vref, both at 10 mV across. Bits 8 to 5 are sixteen times that size. Twice:
 * a track that opens onto a plate 0.95 V away (after an over-range input) drives
 * the array's charge through the bottom plates, and at the settling size the
 * bit-8 low half went to -0.38 V at tt, 1.38 V across its PMOS (convert, tt).
@@ -88,26 +91,37 @@ Xglp1 glp1 sn1 vref vss sg13g2_inv_1
 * decision sees; at twice the size it reached 2.9 mV at ff_hot and turned three
 * decisions of 2 mV (convert, ff_hot, first CI run of 2026-12-26, commit 72449a1), at
 * four times 1.6 mV and none (convert, ff_hot, run of 2026-12-26 outside CI).
-* Below: load, R_on and tau of NMOS/PMOS.
+* Four times again, with vref decoupled below: the same excursion moves the
+* comparator's trip by a shift that follows the bits moved (trip_shift bench). At
+* four times, moving bit 8 shifted the trip by 0.080 mV at tt and 0.508 mV at
+* ff_hot: NMOS-held halves return the kick more slowly than PMOS-held ones, the
+* more so at ff_hot, and vref's 10 ohm offsets a part of it. Stronger drivers
+* shrink the drivers' own share; the decoupling, the reference's (at four times
+* with 30 pF, bit 8 alone 0.508 -> 0.873 mV at ff_hot; at eight times without it
+* -0.147 mV at tt and +0.064 mV at ff_hot; at sixteen times with it -0.067 and
+* +0.092 mV; trip_shift deck, extracted array, 2026-12-26).
+* Below: load, R_on and tau of NMOS/PMOS (the load with the estimated wire).
 * P side
-* bit 8: 742 fF, R_on 0.22k/0.24k, tau 0.16/0.17 ns
-Xbhp8 ghp8 bhp8 vref vss bp_driver wn=4u wp=12u ng=8
-Xblp8 glp8 blp8 vref vss bp_driver wn=4u wp=12u ng=8
-* bit 7: 374 fF, R_on 0.43k/0.47k, tau 0.16/0.18 ns
-Xbhp7 ghp7 bhp7 vref vss bp_driver wn=2u wp=6u ng=4
-Xblp7 glp7 blp7 vref vss bp_driver wn=2u wp=6u ng=4
-* bit 6: 190 fF, R_on 0.8k/0.88k, tau 0.15/0.17 ns
-Xbhp6 ghp6 bhp6 vref vss bp_driver wn=1.2u wp=3.2u ng=4
-Xblp6 glp6 blp6 vref vss bp_driver wn=1.2u wp=3.2u ng=4
-* bit 5: 98 fF, R_on 0.9k/1.7k, tau 0.09/0.17 ns
-Xbhp5 ghp5 bhp5 vref vss bp_driver wn=0.6u wp=1.6u ng=2
-Xblp5 glp5 blp5 vref vss bp_driver wn=0.6u wp=1.6u ng=2
-* bit 4: 52 fF, least size, tau 0.19/0.54 ns
-Xbhp4 ghp4 bhp4 vref vss bp_driver wn=0.15u wp=0.15u ng=1
-Xblp4 glp4 blp4 vref vss bp_driver wn=0.15u wp=0.15u ng=1
-* bit 3: 29 fF, least size, tau 0.30 ns
-Xbhp3 ghp3 bhp3 vref vss bp_driver wn=0.15u wp=0.15u ng=1
-Xblp3 glp3 blp3 vref vss bp_driver wn=0.15u wp=0.15u ng=1
+* bit 8: 742 fF, R_on 55/60 ohm, tau 0.04/0.045 ns
+Xbhp8 ghp8 bhp8 vref vss bp_driver wn=16u wp=48u ng=32
+Xblp8 glp8 blp8 vref vss bp_driver wn=16u wp=48u ng=32
+* bit 7: 374 fF, R_on 0.11k/0.12k, tau 0.04/0.045 ns
+Xbhp7 ghp7 bhp7 vref vss bp_driver wn=8u wp=24u ng=16
+Xblp7 glp7 blp7 vref vss bp_driver wn=8u wp=24u ng=16
+* bit 6: 190 fF, R_on 0.2k/0.22k, tau 0.04/0.045 ns
+Xbhp6 ghp6 bhp6 vref vss bp_driver wn=4.8u wp=12.8u ng=16
+Xblp6 glp6 blp6 vref vss bp_driver wn=4.8u wp=12.8u ng=16
+* bit 5: 98 fF, R_on 0.22k/0.43k, tau 0.02/0.04 ns
+Xbhp5 ghp5 bhp5 vref vss bp_driver wn=2.4u wp=6.4u ng=8
+Xblp5 glp5 blp5 vref vss bp_driver wn=2.4u wp=6.4u ng=8
+* bit 4: 52 fF, tau 0.1/0.14 ns. At least size (0.19/0.54 ns) its PMOS let the DAC
+* reset, faster with bits 8 to 5 at sixteen times, kick its plate to 1.349 V from drain
+* to gate (xbhn4, convert, tt, 2026-12-26).
+Xbhp4 ghp4 bhp4 vref vss bp_driver wn=0.3u wp=0.6u ng=1
+Xblp4 glp4 blp4 vref vss bp_driver wn=0.3u wp=0.6u ng=1
+* bit 3: 29 fF, tau 0.15 ns (PMOS; 0.30 ns at least size), for the same reason
+Xbhp3 ghp3 bhp3 vref vss bp_driver wn=0.15u wp=0.3u ng=1
+Xblp3 glp3 blp3 vref vss bp_driver wn=0.15u wp=0.3u ng=1
 * bit 2: 17 fF, least size, tau 0.18 ns
 Xbhp2 ghp2 bhp2 vref vss bp_driver wn=0.15u wp=0.15u ng=1
 Xblp2 glp2 blp2 vref vss bp_driver wn=0.15u wp=0.15u ng=1
@@ -118,24 +132,26 @@ Xblp1 glp1 blp1 vref vss bp_driver wn=0.15u wp=0.15u ng=1
 Xb0p gb0p b0p vref vss bp_driver wn=0.15u wp=0.15u ng=1
 
 * N side
-* bit 8: 742 fF, R_on 0.22k/0.24k, tau 0.16/0.17 ns
-Xbhn8 ghn8 bhn8 vref vss bp_driver wn=4u wp=12u ng=8
-Xbln8 gln8 bln8 vref vss bp_driver wn=4u wp=12u ng=8
-* bit 7: 374 fF, R_on 0.43k/0.47k, tau 0.16/0.18 ns
-Xbhn7 ghn7 bhn7 vref vss bp_driver wn=2u wp=6u ng=4
-Xbln7 gln7 bln7 vref vss bp_driver wn=2u wp=6u ng=4
-* bit 6: 190 fF, R_on 0.8k/0.88k, tau 0.15/0.17 ns
-Xbhn6 ghn6 bhn6 vref vss bp_driver wn=1.2u wp=3.2u ng=4
-Xbln6 gln6 bln6 vref vss bp_driver wn=1.2u wp=3.2u ng=4
-* bit 5: 98 fF, R_on 0.9k/1.7k, tau 0.09/0.17 ns
-Xbhn5 ghn5 bhn5 vref vss bp_driver wn=0.6u wp=1.6u ng=2
-Xbln5 gln5 bln5 vref vss bp_driver wn=0.6u wp=1.6u ng=2
-* bit 4: 52 fF, least size, tau 0.19/0.54 ns
-Xbhn4 ghn4 bhn4 vref vss bp_driver wn=0.15u wp=0.15u ng=1
-Xbln4 gln4 bln4 vref vss bp_driver wn=0.15u wp=0.15u ng=1
-* bit 3: 29 fF, least size, tau 0.30 ns
-Xbhn3 ghn3 bhn3 vref vss bp_driver wn=0.15u wp=0.15u ng=1
-Xbln3 gln3 bln3 vref vss bp_driver wn=0.15u wp=0.15u ng=1
+* bit 8: 742 fF, R_on 55/60 ohm, tau 0.04/0.045 ns
+Xbhn8 ghn8 bhn8 vref vss bp_driver wn=16u wp=48u ng=32
+Xbln8 gln8 bln8 vref vss bp_driver wn=16u wp=48u ng=32
+* bit 7: 374 fF, R_on 0.11k/0.12k, tau 0.04/0.045 ns
+Xbhn7 ghn7 bhn7 vref vss bp_driver wn=8u wp=24u ng=16
+Xbln7 gln7 bln7 vref vss bp_driver wn=8u wp=24u ng=16
+* bit 6: 190 fF, R_on 0.2k/0.22k, tau 0.04/0.045 ns
+Xbhn6 ghn6 bhn6 vref vss bp_driver wn=4.8u wp=12.8u ng=16
+Xbln6 gln6 bln6 vref vss bp_driver wn=4.8u wp=12.8u ng=16
+* bit 5: 98 fF, R_on 0.22k/0.43k, tau 0.02/0.04 ns
+Xbhn5 ghn5 bhn5 vref vss bp_driver wn=2.4u wp=6.4u ng=8
+Xbln5 gln5 bln5 vref vss bp_driver wn=2.4u wp=6.4u ng=8
+* bit 4: 52 fF, tau 0.1/0.14 ns. At least size (0.19/0.54 ns) its PMOS let the DAC
+* reset, faster with bits 8 to 5 at sixteen times, kick its plate to 1.349 V from drain
+* to gate (xbhn4, convert, tt, 2026-12-26).
+Xbhn4 ghn4 bhn4 vref vss bp_driver wn=0.3u wp=0.6u ng=1
+Xbln4 gln4 bln4 vref vss bp_driver wn=0.3u wp=0.6u ng=1
+* bit 3: 29 fF, tau 0.15 ns (PMOS; 0.30 ns at least size), for the same reason
+Xbhn3 ghn3 bhn3 vref vss bp_driver wn=0.15u wp=0.3u ng=1
+Xbln3 gln3 bln3 vref vss bp_driver wn=0.15u wp=0.3u ng=1
 * bit 2: 17 fF, least size, tau 0.18 ns
 Xbhn2 ghn2 bhn2 vref vss bp_driver wn=0.15u wp=0.15u ng=1
 Xbln2 gln2 bln2 vref vss bp_driver wn=0.15u wp=0.15u ng=1
@@ -144,5 +160,13 @@ Xbhn1 ghn1 bhn1 vref vss bp_driver wn=0.15u wp=0.15u ng=1
 Xbln1 gln1 bln1 vref vss bp_driver wn=0.15u wp=0.15u ng=1
 * bit 0: 12 fF, least size, tau 0.12 ns
 Xb0n gb0n b0n vref vss bp_driver wn=0.15u wp=0.15u ng=1
+
+* reference decoupling: 2 x 15 pF of cap_cmim (1.5 fF/um2), so that the common-mode kick's
+* return through the PMOS-held halves leaves vref still; 10 ohm x 30 pF is 0.3 ns. With
+* the drivers at sixteen times their settling size it held the trip shift from bit 8 at
+* tt to -0.067 mV, where at eight times without it the shift was already -0.147 mV
+* (trip_shift deck, extracted array, 2026-12-26).
+Xdec1 vref vss cap_cmim w=100u l=100u
+Xdec2 vref vss cap_cmim w=100u l=100u
 
 .ends tabnix_analog

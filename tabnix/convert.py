@@ -312,8 +312,9 @@ def model_codes(folder, header, netlist, vref):
     """The model's codes for the eight levels at the same corner, noise and mismatch off.
 
     Its arrays and sampling come from the model's array deck in a folder of its own;
-    the comparator's offset, trip shift and kickback residue are left at zero (at the
-    nominal corners the decision and kickback benches put each under 0.1 mV, 0.05 LSB).
+    the comparator's offset, trip shift, kickback residue and the bits' trip shifts are
+    left at zero (at the nominal corners the decision, kickback and trip_shift benches put
+    each near or under 0.1 mV, 0.05 LSB), which saves the trip_shift deck's 3 minutes here.
     """
     where = Path(folder) / "model"
     arrays = model.measure_arrays(where, header, netlist)

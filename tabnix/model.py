@@ -10,6 +10,9 @@ Blocks simulated here, each a short deck in tabnix.model_decks or benches/noise.
   trip       the comparator's trip point climbing and coming down (offset, trip shift),
              a coarse then a fine staircase
   noise      the comparator's input-referred noise, the noise bench's estimate from .noise
+  bit shifts the trip_shift bench's deck (benches/trip_shift.sp): the comparator's trip
+             with each of bits 8 to 5 moved either way against the reset pattern, on the
+             whole analog top with its drivers and the reference through 10 ohm
 Then sar_ctrl around model/tabnix_model.sv (Verilator, built by make) converts:
   a coherent 8192-point sine at -1 dBFS of the nominal 2.0 V full scale near Nyquist
   (sndr_db, sfdr_dbc, enob), a coherent 2^18-point sine 3 % over the measured full scale
@@ -28,14 +31,14 @@ from pathlib import Path
 
 import numpy as np
 
-from tabnix import density, model_decks, noise, spectrum
+from tabnix import density, model_decks, noise, spectrum, trip_shift
 from tabnix.kickback import decisions
 from tabnix.waves import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "build" / "model" / "obj_dir" / "model_top"
 BOLTZMANN = 1.380649e-23
-UNIT_F = 5.15e-15  # one array unit with its estimated wire
+UNIT_F = 5.47e-15  # one drawn unit: cap_cmim 1.8 x 1.8 um (5.15 fF) and 0.32 fF from its plate to the top strips (Magic, layout/cdac.tcl)
 UNITS = 512
 NOMINAL_PEAK_V = 1.0  # differential peak of the nominal 2.0 V full scale
 SINE_POINTS = 8192
@@ -60,6 +63,8 @@ class Parameters:
     feedthrough: float = 0.0
     offset: float = 0.0
     trip_shift: float = 0.0
+    shift_p: list = field(default_factory=lambda: [0.0] * 9)  # trip shift while bit k is moved by sp
+    shift_n: list = field(default_factory=lambda: [0.0] * 9)  # and by sn
     sigma_cmp: float = 0.0
     sigma_ktc: float = 0.0
     kick_scale: float = 1.0
@@ -70,6 +75,8 @@ class Parameters:
         lines = [f"step_p{k} {value:.9e}" for k, value in enumerate(self.step_p)]
         lines += [f"step_n{k} {value:.9e}" for k, value in enumerate(self.step_n)]
         lines += [f"h{k} {value:.9e}" for k, value in enumerate(self.h)]
+        lines += [f"shift_p{k} {value:.9e}" for k, value in enumerate(self.shift_p)]
+        lines += [f"shift_n{k} {value:.9e}" for k, value in enumerate(self.shift_n)]
         for name in ("lag0", "lag2", "feedthrough", "offset", "trip_shift", "sigma_cmp", "sigma_ktc", "kick_scale"):
             lines.append(f"{name} {getattr(self, name):.9e}")
         for index, (overdrive, residue) in enumerate(self.table):
@@ -188,6 +195,22 @@ def measure_noise(folder, header, netlist):
     return math.hypot(vn_int, vn_latch)
 
 
+def measure_bit_shifts(folder, header, netlist, vdd):
+    """The trip_shift bench's deck in a folder of its own: (shift_p, shift_n) by bit 0..8, in V,
+    bits 8 to 5 measured and the others zero"""
+    text = (ROOT / "benches" / "trip_shift.sp").read_text()
+    lines = text.splitlines()
+    title, body = lines[0], "\n".join(lines[1:])
+    body = body.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+    where = Path(folder) / "trip_shift"
+    simulate(where, "run", f"{title}\n.include {header}\n.include {netlist}\n{body}\n")
+    found, _ = trip_shift.measure(where / "trip_shift.dat", vdd)
+    shift_p, shift_n = [0.0] * 9, [0.0] * 9
+    for name in trip_shift.SINGLES:
+        (shift_p if name[0] == "p" else shift_n)[int(name[1:])] = found[name]
+    return shift_p, shift_n
+
+
 def convert(folder, parameters, name, count, cycles, amplitude, input_offset=0.0):
     """Run the model converter and return its codes."""
     if not MODEL.is_file():
@@ -220,11 +243,12 @@ def fit(folder, header, netlist, vdd, vref, temp_c, seed):
     offset = (held0 + held1) / 2
     found = measure_kickback(folder, header, netlist, vdd)
     sigma_cmp = measure_noise(folder, header, netlist)
+    shift_p, shift_n = measure_bit_shifts(folder, header, netlist, vdd)
     h, lag0, lag2 = fit_sampling(arrays.levels, arrays.held, arrays.lag)
     parameters = Parameters(
         step_p=arrays.step_p, step_n=arrays.step_n, h=h, lag0=lag0, lag2=lag2,
         feedthrough=arrays.feedthrough, offset=offset, trip_shift=held1 - held0,
-        sigma_cmp=sigma_cmp, sigma_ktc=ktc_sigma(arrays.step_p, vref, temp_c),
+        shift_p=shift_p, shift_n=shift_n, sigma_cmp=sigma_cmp, sigma_ktc=ktc_sigma(arrays.step_p, vref, temp_c),
         table=kickback_table(found, offset), seed=seed)
     return parameters
 
@@ -243,6 +267,9 @@ def main(argv=None):
     print(f"model: p {p * 100:.3f} %, offset {parameters.offset * 1e3:.3f} mV, trip shift "
           f"{parameters.trip_shift * 1e3:.4f} mV, noise {parameters.sigma_cmp * 1e3:.4f} mV, "
           f"kT/C {parameters.sigma_ktc * 1e3:.4f} mV, lag {parameters.lag0 * 1e9:.3f} ns", file=sys.stderr)
+    print("model: bit shifts (mV) " + ", ".join(
+        f"{side}{bit} {values[bit] * 1e3:+.4f}" for bit in range(8, 4, -1)
+        for side, values in (("p", parameters.shift_p), ("n", parameters.shift_n))), file=sys.stderr)
 
     amplitude = NOMINAL_PEAK_V * 10 ** (SINE_DBFS / 20)
     sine = spectrum.analyse(convert(folder, parameters, "sine", SINE_POINTS, SINE_CYCLES, amplitude), cycles=SINE_CYCLES)
@@ -267,6 +294,7 @@ def main(argv=None):
     print(f"trip_shift_mv = {round(parameters.trip_shift * 1e3, 5) + 0.0:.5f}")
     print(f"noise_mv = {parameters.sigma_cmp * 1e3:.5f}")
     print(f"worst_residue_mv = {max(abs(res) for _, res in parameters.table) * 1e3:.5f}")
+    print(f"bit_shift_mv = {max(abs(value) for value in parameters.shift_p + parameters.shift_n) * 1e3:.4f}")
     return 0
 
 

@@ -51,10 +51,10 @@ def test_kickback_table_from_the_trip_point():
 
 
 def test_ktc_noise_of_the_plates():
-    # 512 units of 5.15 fF, no parasitic, 300.15 K: sqrt(2 kT / 2.637 pF) = 56.0 uV
-    assert model.ktc_sigma(model.ideal_steps(1.0), 1.0, 27.0) == pytest.approx(56.0e-6, rel=0.01)
+    # 512 units of 5.47 fF, no parasitic, 300.15 K: sqrt(2 kT / 2.801 pF) = 54.4 uV
+    assert model.ktc_sigma(model.ideal_steps(1.0), 1.0, 27.0) == pytest.approx(54.4e-6, rel=0.01)
     # a 10 % parasitic raises the capacitance and lowers the noise
-    assert model.ktc_sigma(model.ideal_steps(1.0, 0.1), 1.0, 27.0) == pytest.approx(56.0e-6 / math.sqrt(1.1), rel=0.01)
+    assert model.ktc_sigma(model.ideal_steps(1.0, 0.1), 1.0, 27.0) == pytest.approx(54.4e-6 / math.sqrt(1.1), rel=0.01)
 
 
 def test_parameters_text_names_each_step_and_entry():
@@ -201,3 +201,22 @@ def test_model_refuses_an_unknown_parameter(tmp_path):
 
     with pytest.raises(RuntimeError):
         model.convert(tmp_path, Bad(step_p=[], step_n=[]), "bad", 4, 1, 0.5)
+
+
+def test_bit_shift_moves_the_codes_at_the_major_transition(tmp_path):
+    needs_model()
+    # 1 mV on the trip while bit 8 is moved by sp (and -1 mV by sn): every decision after
+    # the first sees the input 1 mV nearer zero, so codes 511 and 512 widen by 0.51 LSB
+    levels = [level * LSB for level in (-1.5, -0.5, 0.5, 1.5)]
+    assert model.dc_codes(tmp_path, ideal(), levels) == [510, 511, 512, 513]
+    shifted = ideal()
+    shifted.shift_p[8], shifted.shift_n[8] = 1e-3, -1e-3
+    assert model.dc_codes(tmp_path, shifted, levels) == [511, 511, 512, 512]
+    # the first decision sees the reset pattern, so zero stays the 511/512 boundary
+    assert model.dc_codes(tmp_path, shifted, [-0.2 * LSB, 0.2 * LSB]) == [511, 512]
+    # bit 7's shift adds to bit 8's: above 3/4 of the range both are moved by sp
+    both = ideal()
+    both.shift_p[8], both.shift_p[7] = 1e-3, 1e-3
+    level = (768 + 2 + 0.5 - 512) * LSB
+    assert model.dc_codes(tmp_path, ideal(), [level]) == [770]
+    assert model.dc_codes(tmp_path, both, [level]) == [769]
