@@ -9,11 +9,23 @@ MODEL := build/model/obj_dir/model_top
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists cosim model layout run test pytest signoff crossings plots clean
+.PHONY: all netlists cosim model layout run test pytest signoff crossings plots clean decision_sweep
 all: netlists cosim model layout
 
-# each drawn block adds its own rules and appends itself to LAYOUTS
+# a drawn block: Magic runs its script in build/layout. A Tcl error leaves Magic running on,
+# so the log decides; each layout/*.mk adds its block's prerequisites and appends to LAYOUTS
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS :=
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
+	@if grep -q -i 'error' build/layout/$*.log || ! test -f $@; then \
+	  grep -i -B2 -A2 'error' build/layout/$*.log; rm -f $@; \
+	  echo "magic did not draw $@ (build/layout/$*.log)"; exit 1; fi
+	@grep -E '^(margin|unit|ring|array)' build/layout/$*.log || true
+
 include $(wildcard layout/*.mk)
 layout: $(LAYOUTS)
 
@@ -81,6 +93,10 @@ clean:
 # shortest block benches at the crossings of the ranges, outside CI
 crossings: all
 	python3 -m tabnix.crossings
+
+# the decision time from 1 uV to 100 mV at typical, outside CI: the datasheet's curve
+decision_sweep: all
+	signoff sim signoff/tabnix.toml decision_sweep --corner tt
 
 # comparator runs outside CI: the dummies' width sweep, neutralized, bare and same-side,
 # and the drawn junctions' stand-in; tables in build/comparator, docs/comparator_runs.md

@@ -129,8 +129,8 @@ def run_figures(path):
 
 
 def decision(spec):
-    """Decision time against ln(1/Vid) from the sweep bench at tt."""
-    printed = run_figures(spec / "decision_sweep" / "tt" / "run.log")
+    """Decision time against ln(1/Vid) from the sweep bench at tt (make decision_sweep)."""
+    printed = run_figures(spec.parent.parent / "tabnix.sim.decision_sweep" / "spec" / "decision_sweep" / "tt" / "run.log")
     runs = sorted(int(name.split("_")[1]) for name in printed if name.startswith("od_") and name.endswith("_mv"))
     if not runs:
         raise SystemExit("plots: the decision sweep printed no overdrive")
@@ -150,11 +150,12 @@ def decision(spec):
 
 
 def layouts(root):
-    """Pictures of the drawn blocks, rendered by KLayout with the kit's layer colours."""
+    """Pictures of the drawn blocks, rendered by KLayout with the kit's layer colours. The
+    array's TopMetal1 is left out, so that the plates, lanes and sheets under its strips show."""
     import klayout.lay as lay
 
     colours = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-    for cell in ("comparator", "bootstrap"):
+    for cell, height, hidden in (("comparator", 600, set()), ("bootstrap", 600, set()), ("cdac", 560, {(126, 0)})):
         gds = root / "build/layout" / f"{cell}.gds"
         if not gds.is_file():
             raise SystemExit(f"plots: {gds} is missing (make layout)")
@@ -162,34 +163,15 @@ def layouts(root):
         view.load_layout(str(gds), True)
         view.load_layer_props(str(colours))
         view.set_config("background-color", "#ffffff")
+        layer = view.begin_layers()
+        while not layer.at_end():
+            node = layer.current()
+            if (node.source_layer, node.source_datatype) in hidden:
+                node.visible = False
+            layer.next()
         view.max_hier()
         view.zoom_fit()
-        view.save_image(str(HERE / f"{cell}_layout.png"), 900, 600)
-
-
-def cdac_layout(root):
-    """The drawn array, rendered by KLayout with the kit's layer colours; TopMetal1 left out so
-    that the plates, lanes and sheets under the top plate's strips show."""
-    import klayout.lay as lay
-
-    colours = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-    gds = root / "build/layout/cdac.gds"
-    if not gds.is_file():
-        raise SystemExit(f"plots: {gds} is missing (make layout)")
-    view = lay.LayoutView()
-    view.load_layout(str(gds), True)
-    view.load_layer_props(str(colours))
-    view.set_config("background-color", "#ffffff")
-    hidden = {(126, 0)}  # TopMetal1
-    layer = view.begin_layers()
-    while not layer.at_end():
-        node = layer.current()
-        if (node.source_layer, node.source_datatype) in hidden:
-            node.visible = False
-        layer.next()
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(str(HERE / "cdac_layout.png"), 900, 560)
+        view.save_image(str(HERE / f"{cell}_layout.png"), 900, height)
 
 
 def main():
@@ -203,7 +185,6 @@ def main():
     spectrum(spec)
     linearity(spec)
     layouts(HERE.parent)
-    cdac_layout(HERE.parent)
     print("plots: wrote kickback.png, levels.png, decision.png, spectrum.png, linearity.png, comparator_layout.png, "
           f"bootstrap_layout.png and cdac_layout.png in {HERE}")
 

@@ -1,5 +1,4 @@
-# Bootstrapped switch layout, drawn by Magic from its script
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# Bootstrapped switch layout, drawn by Magic from its script in the project's root
 
 build/layout/bootstrap.gds: layout/bootstrap.tcl
 	@mkdir -p build/layout

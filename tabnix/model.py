@@ -26,6 +26,7 @@ import os
 import subprocess
 import sys
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -38,7 +39,9 @@ from tabnix.waves import read_wrdata
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "build" / "model" / "obj_dir" / "model_top"
 BOLTZMANN = 1.380649e-23
-UNIT_F = 5.47e-15  # one drawn unit: cap_cmim 1.8 x 1.8 um (5.15 fF) and 0.32 fF from its plate to the top strips (Magic, layout/cdac.tcl)
+# one drawn unit: cap_cmim 1.8 x 1.8 um (5.15 fF) and 0.32 fF from its plate to the
+# top strips (Magic, layout/cdac.tcl)
+UNIT_F = 5.47e-15
 UNITS = 512
 NOMINAL_PEAK_V = 1.0  # differential peak of the nominal 2.0 V full scale
 SINE_POINTS = 8192
@@ -183,27 +186,28 @@ def measure_kickback(folder, header, netlist, vdd):
     return decisions(time, waves, model_decks.PERIOD, vdd)
 
 
-def measure_noise(folder, header, netlist):
-    """The noise bench's deck in a folder of its own, and its estimate (V rms)"""
-    text = (ROOT / "benches" / "noise.sp").read_text()
-    lines = text.splitlines()
+def simulate_bench(folder, name, header, netlist):
+    """A bench's own deck, benches/NAME.sp, in a folder of its own under folder, with the
+    run's header and netlist in place of those that signoff gives it"""
+    lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
     title, body = lines[0], "\n".join(lines[1:])
     body = body.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", os.environ["PDK_ROOT"])
-    where = Path(folder) / "noise"
+    where = Path(folder) / name
     simulate(where, "run", f"{title}\n.include {header}\n.include {netlist}\n{body}\n")
+    return where
+
+
+def measure_noise(folder, header, netlist):
+    """The noise bench's estimate (V rms)"""
+    where = simulate_bench(folder, "noise", header, netlist)
     vn_int, vn_latch, _, _ = noise.measure(where, "run.log")
     return math.hypot(vn_int, vn_latch)
 
 
 def measure_bit_shifts(folder, header, netlist, vdd):
-    """The trip_shift bench's deck in a folder of its own: (shift_p, shift_n) by bit 0..8, in V,
-    bits 8 to 5 measured and the others zero"""
-    text = (ROOT / "benches" / "trip_shift.sp").read_text()
-    lines = text.splitlines()
-    title, body = lines[0], "\n".join(lines[1:])
-    body = body.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", os.environ["PDK_ROOT"])
-    where = Path(folder) / "trip_shift"
-    simulate(where, "run", f"{title}\n.include {header}\n.include {netlist}\n{body}\n")
+    """The trip_shift bench's shifts: (shift_p, shift_n) by bit 0..8, in V, bits 8 to 5
+    measured and the others zero"""
+    where = simulate_bench(folder, "trip_shift", header, netlist)
     found, _ = trip_shift.measure(where / "trip_shift.dat", vdd)
     shift_p, shift_n = [0.0] * 9, [0.0] * 9
     for name in trip_shift.SINGLES:
@@ -238,12 +242,16 @@ def dc_codes(folder, parameters, levels):
 
 def fit(folder, header, netlist, vdd, vref, temp_c, seed):
     """Every block deck, then the model's parameters fitted from them."""
-    arrays = measure_arrays(folder, header, netlist)
-    held0, held1 = measure_trips(folder, header, netlist, vdd)
-    offset = (held0 + held1) / 2
-    found = measure_kickback(folder, header, netlist, vdd)
-    sigma_cmp = measure_noise(folder, header, netlist)
-    shift_p, shift_n = measure_bit_shifts(folder, header, netlist, vdd)
+    # start the trip-shift deck, as long as the others together, beside them: two ngspice
+    # runs at once, each in its own folder, halve the model's time when it runs alone
+    with ThreadPoolExecutor(1) as beside:
+        shifts = beside.submit(measure_bit_shifts, folder, header, netlist, vdd)
+        arrays = measure_arrays(folder, header, netlist)
+        held0, held1 = measure_trips(folder, header, netlist, vdd)
+        offset = (held0 + held1) / 2
+        found = measure_kickback(folder, header, netlist, vdd)
+        sigma_cmp = measure_noise(folder, header, netlist)
+        shift_p, shift_n = shifts.result()
     h, lag0, lag2 = fit_sampling(arrays.levels, arrays.held, arrays.lag)
     parameters = Parameters(
         step_p=arrays.step_p, step_n=arrays.step_n, h=h, lag0=lag0, lag2=lag2,

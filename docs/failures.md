@@ -215,6 +215,16 @@
   the input pair's. Fix: 8 fingers of 0.75 um, worst 0.276 mV at tt and 0.316 mV at ff_hot; below
   0.8 of the old width the 10 mV peak stays near 0.27 mV at tt (sizing table in
   `docs/comparator_runs.md`).
+- The project row offset_sigma, met at 2.23 mV in the earlier CI run, read 3.07 mV over the same
+  10 samples once the arrays were drawn (CI run of 2026-12-26, commit 79484b1). Cause: the
+  comparator's offset sigma is about 2.7 mV, above the plan's 2.5 mV, and ten samples estimate it
+  to about a quarter of itself; the drawn arrays' extra devices redrew every sample. The model's
+  trip deck gave 2.69 mV over 30 seeds on the extracted comparator and 2.64 mV over 20 on the
+  comparator with its earlier, wider dummies, so the narrower dummies did not cause it. Fix: not
+  made; on the schematic comparator, the latch NMOS M3 and M4 at 8 x 1 um by 0.3 um took 20 seeds
+  from 2.48 to 2.20 mV, and the PMOS M5 and M6 doubled as well to 2.16 mV; the input pair holds
+  the rest, and a larger pair would raise the top-plate parasitic. The row stands in
+  `signoff/pending` (runs of 2026-12-26 outside CI).
 - The first `make comparator_runs` stopped at the same-side wiring. Cause: signoff exits 1 on a
   missed row, which that wiring is meant to give. Fix: the script takes a run as failed only when
   it leaves no run folder or prints no figure.
