@@ -130,7 +130,7 @@ def run_figures(path):
 
 def decision(spec):
     """Decision time against ln(1/Vid) from the sweep bench at tt (make decision_sweep)."""
-    printed = run_figures(spec.parent.parent / "tabnix.sim.decision_sweep" / "spec" / "decision_sweep" / "tt" / "run.log")
+    printed = run_figures(HERE.parent / "build/signoff/tabnix.sim.decision_sweep/spec/decision_sweep/tt/run.log")
     runs = sorted(int(name.split("_")[1]) for name in printed if name.startswith("od_") and name.endswith("_mv"))
     if not runs:
         raise SystemExit("plots: the decision sweep printed no overdrive")

@@ -25,65 +25,73 @@ that the comparator's kickback onto the floating top plates is cancelled over co
 
 ## Results
 
-Every figure below is from the CI run of 2026-12-26 on a clean clone (commit 743db6a, `.ci/run`,
-which runs `signoff run` on each configuration in `signoff/`). The comparator and the
-bootstrapped switch are drawn and simulated as extracted from their layouts (capacitance); the
-arrays, their drivers and the bare latch are schematics, the arrays with estimated wire loads.
+Every figure below is from the CI run of 2026-12-26 on a clean clone (commit f4a838a, `.ci/run`,
+which runs `signoff run` on each configuration in `signoff/`). The comparator, the
+bootstrapped switch and the CDAC array are drawn and simulated as extracted from their layouts
+(capacitance); the bottom-plate drivers, their pre-drivers and the bare latch are schematics.
 Model figures come from the real-number model, whose parameters the model bench simulates at the
 same corner and mismatch sample; logic figures from sar_ctrl's bench and its routed netlist.
-Verdicts: `signoff/comparator.toml` and `signoff/bootstrap.toml` SIGNOFF PASS;
-`signoff/tabnix.toml` SIGNOFF OPEN, not signed off: four rows stand unmet in `signoff/pending`
-with their best figures and three recorded attempts each. "Worst" is over the corners tt,
-ss_cold, ss_hot and ff_hot unless a corner is named.
+Verdicts: `signoff/comparator.toml`, `signoff/bootstrap.toml` and `signoff/cdac.toml` SIGNOFF
+PASS; `signoff/tabnix.toml` SIGNOFF OPEN, not signed off: six rows stand unmet in
+`signoff/pending` with their best figures, five of them with three recorded attempts each.
+"Worst" is over the corners tt, ss_cold, ss_hot and ff_hot unless a corner is named.
 
 | row | limit | figure | where |
 |---|---|---|---|
-| sndr: SNDR at -1 dBFS, model | at least 56 dB | 60.69 dB | ss_hot, 3 samples |
-| dnl: DNL, model | at most 0.6 LSB | 0.207 LSB | ss_cold and ss_hot, 3 samples each |
-| sfdr_stretch: SFDR at -1 dBFS, model (stretch) | at least 72 dBc | 79.79 dBc | ss_hot |
-| model_agreement: model against transistors, eight levels | at most 1 LSB | 1 LSB | ss_cold |
-| levels_typical: eight DC levels, largest error from their fitted line | at most 2 LSB | 0.000 LSB | tt |
-| levels: the same at every corner | at most 3 LSB | 0.393 LSB | ss_cold |
-| power_analog: supply and reference power | at most 100 uW | 17.27 uW | tt |
+| sndr: SNDR at -1 dBFS, model | at least 56 dB | 57.70 dB | ss_hot, sample 3 of 3 |
+| dnl: DNL, model | at most 0.6 LSB | 0.408 LSB | ss_hot, sample 3 of 3 |
+| sfdr_stretch: SFDR at -1 dBFS, model (stretch) | at least 72 dBc | 73.57 dBc | ss_hot, sample 3 of 3 |
+| model_agreement: model against transistors, eight levels | at most 1 LSB | 1 LSB | ss_cold and ss_hot |
+| levels_typical: eight DC levels, largest error from their fitted line | at most 2 LSB | 0.310 LSB | tt |
+| levels: the same at every corner | at most 3 LSB | 0.464 LSB | ss_cold |
+| power_analog: supply and reference power | at most 100 uW | 20.83 uW | tt |
 | logic_power: control logic after route | at most 100 uW | 52.61 uW | typical Liberty |
-| goal power_total_uw: both | at most 100 uW | 69.88 uW | tt |
-| kickback: residue T/2 after each decision | at most 0.6 mV | 0.0403 mV | ss_hot, vcm 0.65 V |
-| kickback_mismatch: the same over 10 mismatch samples | at most 0.6 mV | 0.0094 mV | tt |
-| decision_time at 1 mV overdrive | at most 5 ns | 1.281 ns | ss_cold, vcm 0.55 V |
-| noise, input-referred, .noise estimate | at most 0.5 mV | 0.211 mV | tt |
+| goal power_total_uw: both | at most 100 uW | 73.44 uW | tt |
+| kickback: residue T/2 after each decision | at most 0.6 mV | 0.0406 mV | ss_hot, vcm 0.65 V |
+| kickback_mismatch: the same over 10 mismatch samples | at most 0.6 mV | 0.0102 mV | tt |
+| decision_time at 1 mV overdrive | at most 5 ns | 1.241 ns | ss_cold, vcm 0.55 V |
+| noise, input-referred, .noise estimate | at most 0.5 mV | 0.221 mV | tt |
 | logic_bench: failures of sar_ctrl's bench around the model | 0 | 0 (218555 checks) | Verilator |
 | logic_reset: outputs unknown after reset | 0 | 0 | Icarus |
 | setup_slack, hold_slack: routed, 5 % derate | at least 0 | 11.24 ns slow, 0.139 ns fast | OpenSTA |
 | route_drc, route_antenna | 0 | 0 and 0 | OpenROAD |
-| kick_dnl (project row): DNL with the kickback residue alone | at most 0.2 LSB | 0.060 LSB | ss_hot |
+| dnl_typical (project row): DNL of the model at tt | at most 0.6 LSB | 0.116 LSB | tt |
+| kick_dnl (project row): DNL with the kickback residue alone | at most 0.2 LSB | 0.054 LSB | ss_hot |
 | clkc_pulses (project row): sp or sn moving while clkc is high, routed with delays | 0 | 0 | Icarus with SDF |
 | hold_margin (project row) | at least 10 ns | 16.80 ns | ss_hot |
 | first_conversion (project row) | at most 1 LSB | 0 LSB | every corner |
 | over_range (project row): code at 1.02 of full scale | 1023 | 1023 | every corner |
-| levels_mismatch (project row), 3 samples | at most 2 LSB | 0.000 LSB | tt |
-| offset_sigma (project row), 10 samples | at most 2.5 mV | 2.23 mV | tt |
-| decision_time_small (project row), 1 uV to 100 mV | at most 5 ns | 0.951 ns | tt |
+| levels_mismatch (project row), 3 samples | at most 2 LSB | 0.452 LSB | tt |
+| parasitic (project row): top-plate parasitic | at most 6 % | 5.763 % | ff_hot |
+| switch_ron (project row): sampling switch on-resistance | at most 150 ohm | 129.5 ohm | ss_hot |
+| first_sample (project row): first track's error | at most 0.195 mV | 0.0009 mV | ff_hot |
 | clkc_off (project row): outputs parted to clkc falling | at most 1.5 ns | 0.691 ns | ss_cold |
 | hysteresis (project row) | at most 0.2 mV | 0.016 mV | ss_hot |
-| kickback_peak (project row), 1 and 10 mV | at most 0.98 mV | 0.551 mV | ff_hot, vcm 0.55 V |
-| kickback_bare_peak (stretch, no neutralization) | at most 0.98 mV | 1.082 mV | tt |
-| kickback_bare (stretch, no neutralization) | at most 0.6 mV | 0.0302 mV | tt |
-| comparator's kickback_peak on its short deck | at most 0.98 mV | 0.173 mV | ff_hot (comparator configuration) |
-| bootstrap's ron on its short deck | at most 150 ohm | 128.0 ohm | ss_cold (bootstrap configuration) |
-| stress_convert (project row) | at most 1.32 V | 1.434 V, not met | ff_hot (1.331 V at tt) |
+| kickback_peak (project row), 1 and 10 mV | at most 0.98 mV | 0.291 mV | ff_hot, vcm 0.65 V |
+| kickback_peak_mismatch (project row), 10 samples | at most 0.98 mV | 0.316 mV | tt |
+| kickback_bare_peak (stretch, no neutralization) | at most 0.98 mV | 1.033 mV | tt |
+| kickback_bare (stretch, no neutralization) | at most 0.6 mV | 0.0084 mV | tt |
+| comparator's kickback_peak on its short deck | at most 0.98 mV | 0.170 mV | ff_hot (comparator configuration) |
+| bootstrap's ron on its short deck | at most 150 ohm | 129.4 ohm | ss_hot (bootstrap configuration) |
+| array's msb_ratio: bit 8 against the lower bits | at most 0.01 LSB | 0.0015 LSB | ff_hot (array configuration) |
+| offset_sigma (project row), 10 samples | at most 2.5 mV | 3.07 mV, not met | tt |
+| trip_shift (project row): trip shift from moving one of bits 8 to 5 | at most 0.05 mV | 0.092 mV, not met | ff_hot (0.057 to 0.084 mV elsewhere) |
+| stress_convert (project row) | at most 1.32 V | 1.433 V, not met | ff_hot (1.330 V at tt) |
 | stress_bootstrap (project row) | at most 1.32 V | 1.350 V, not met | ff_hot |
-| residual_next (project row) | at most 0.05 mV | 0.0586 mV, not met | ff_hot, vcm 0.55 V |
-| parasitic (project row) | at most 6 % | 6.301 %, not met | ff_hot |
+| residual_next (project row) | at most 0.05 mV | 0.0551 mV, not met | ff_hot, vcm 0.55 V |
 
-All four planted faults are caught: in the converter's configuration a unit left out of a bit-8
-half by the array's generator (the model's DNL, about 1 LSB) and bit 4 of sar_ctrl taken one
-clock late (the logic bench, 3197 failures); in the comparator's configuration the dummies wired
-to their own side (kickback peak) and a slip of the dummies' strap in the layout (LVS).
+All five planted faults are caught: in the converter's configuration a unit left out of a bit-8
+half by the array's generator (the model's DNL at tt, about 1 LSB) and bit 4 of sar_ctrl taken
+one clock late (the logic bench); in the array's configuration one unit's via dropped to the
+next bit's lane (LVS) and the same left-out unit (msb_ratio); in the comparator's configuration
+the dummies wired to their own side (kickback peak) and a slip of the dummies' strap in the
+layout (LVS). The decision time from 1 uV to 100 mV (0.365 to 0.933 ns at tt) is run outside CI
+by `make decision_sweep`.
 
-At tt the converter gives codes 39, 174, 309, 444, 579, 714, 849 and 984 for the eight levels
-from -7/8 to +7/8 of full scale, and the first conversion after power-up gives 39 too; the model
-gives the same codes. The gain of 1.050 to 1.059 from the top-plate parasitic makes the measured
-full scale 1.889 to 1.905 V (LSB 1.845 to 1.861 mV) against the nominal 2.0 V; the -1 dBFS input
+At tt the converter gives codes 41, 175, 310, 444, 579, 713, 848 and 982 for the eight levels
+from -7/8 to +7/8 of full scale, and the first conversion after power-up gives 41 too; the model
+gives the same codes. The gain of 1.045 to 1.055 from the top-plate parasitic makes the measured
+full scale 1.896 to 1.913 V (LSB 1.852 to 1.868 mV) against the nominal 2.0 V; the -1 dBFS input
 of 0.891 V peak fits inside it. Tables by corner and the model at each run: `docs/results.md`;
 datasheet: `docs/datasheet.md`; crossings of the ranges: `docs/crossings.md`; review status:
 `docs/design-review.md`; the design review of the plan: `docs/design_review.rst`.
@@ -117,16 +125,21 @@ Run the measurements' tests and the whole sign-off, as CI does:
 make test
 ```
 
-`.ci/run` installs what CI needs and calls `make test`. Outside CI, `make crossings` runs the
-shortest block benches at the crossings of the operating ranges and writes `docs/crossings.md`,
-and `make plots` writes the datasheet's plots and `docs/results.md` from the last sign-off run.
+`.ci/run` installs what CI needs and calls `make test`. Outside CI:
+
+| command | what it runs |
+|---|---|
+| `make decision_sweep` | the decision time at overdrives from 1 uV to 100 mV at tt, the datasheet's curve |
+| `make comparator_runs` | the dummies' width sweep, the neutralized, bare and same-side wirings, and the comparator's benches with the dummies' drawn junctions; tables in `docs/comparator_runs.md` |
+| `make crossings` | the shortest block benches at the crossings of the operating ranges; `docs/crossings.md` |
+| `make plots` | the datasheet's plots and `docs/results.md` from the last sign-off and sweep runs |
 
 ## Files
 
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells: `bootstrap`, `cdac` (written by `cdac_gen.py`), `bp_driver`, `comparator` with `sa_latch` |
-| `layout/` | Magic Tcl scripts that draw the comparator and the bootstrapped switch (and the isolated-well test cell), with their make rules |
+| `layout/` | Magic Tcl scripts that draw the comparator, the bootstrapped switch (and the isolated-well test cell) and the CDAC array (from the unit table that `cdac_gen.py` writes), with their make rules |
 | `spice/` | `tabnix_analog.spice`, the analog top, and `cmp_logic.spice`, the comparator's kit-cell logic |
 | `rtl/` | `sar_ctrl.sv`, its clock gate `clock_gate.sv` and its d_cosim wrapper |
 | `model/` | the real-number model of the analog top (`tabnix_model.sv`) and the model converter around sar_ctrl (`model_top.sv`) |
@@ -134,5 +147,5 @@ and `make plots` writes the datasheet's plots and `docs/results.md` from the las
 | `benches/` | ngspice decks of the block benches, and the logic and reset benches of sar_ctrl |
 | `tabnix/` | Python measurements (kickback, noise, weights, spectrum, code density, stress), the `convert`, `model` and `logic` commands and the crossings run (`make crossings`) |
 | `tests/` | pytest cases, their inputs (`cases/`) and the planted faults (`faults/`) |
-| `signoff/` | the sign-off configurations (converter, comparator, bootstrap), the locked limits and the open items |
+| `signoff/` | the sign-off configurations (converter, comparator, bootstrap, array), the locked limits and the open items |
 | `docs/` | datasheet, the design review of the plan (`design_review.rst`) and its status page, results, crossings, design failures and the records of attempts on unmet rows |

@@ -11,7 +11,7 @@ and LVS clean), and every transistor figure simulates them as extracted from the
 (capacitance); the bottom-plate drivers, their pre-drivers and the bare latch are schematics.
 Linearity and spectra come from a real-number model whose parameters are simulated at the same
 corner and mismatch sample; the control logic's figures come from its routed netlist. Every
-figure below is from the CI run on a clean clone of RUN_DATE (commit RUN_COMMIT, `.ci/run`,
+figure below is from the CI run on a clean clone of 2026-12-26 (commit f4a838a, `.ci/run`,
 `signoff run` on each configuration), unless another run is named.
 
 ## Operating conditions
@@ -78,23 +78,29 @@ The main figures; the table after them gives every row.
 
 | figure | limit | value | where | basis |
 |---|---|---|---|---|
-| SNDR at -1 dBFS, 998.8 kHz | at least 56 dB | 60.69 dB (ENOB 9.79) | ss_hot, worst of 3 samples | model |
-| SFDR at -1 dBFS (stretch) | at least 72 dBc | 79.8 dBc | ss_hot, worst of 3 samples | model |
-| DNL, code density of 2^18 conversions | at most 0.6 LSB | 0.207 LSB, no missing code | ss_cold and ss_hot, worst of 6 runs | model |
-| INL, the same record | | 0.233 LSB | ss_hot | model |
-| DNL with the kickback residue alone (design review R3) | at most 0.2 LSB | 0.060 LSB | ss_hot | model |
-| model against transistors, eight levels | at most 1 LSB | 1 LSB | ss_cold (0 at tt) | model and transistors |
-| eight DC levels, largest error from their line | 2 LSB at tt, 3 LSB | 0 LSB at tt; 0.393 LSB | ss_cold | transistors |
-| power: supply and reference of the analog top | | 17.27 uW (20.27 uW at ff_hot) | tt | transistors |
+| SNDR at -1 dBFS, 998.8 kHz | at least 56 dB | 57.70 dB (ENOB 9.29); 60.03 to 60.96 dB in the other five runs | ss_hot, sample 3 of 3 | model |
+| SFDR at -1 dBFS (stretch) | at least 72 dBc | 73.6 dBc | ss_hot, sample 3 of 3 | model |
+| DNL, code density of 2^18 conversions | at most 0.6 LSB | 0.408 LSB, no missing code; 0.116 LSB at tt | ss_hot, sample 3 of 3 | model |
+| INL, the same record | | 0.357 LSB | ss_hot, sample 3 of 3 | model |
+| DNL with the kickback residue alone (design review R3) | at most 0.2 LSB | 0.054 LSB | ss_hot | model |
+| model against transistors, eight levels | at most 1 LSB | 1 LSB | ss_cold and ss_hot (0 at tt and ff_hot) | model and transistors |
+| eight DC levels, largest error from their line | 2 LSB at tt, 3 LSB | 0.310 LSB at tt; 0.464 LSB | ss_cold | transistors |
+| power: supply and reference of the analog top | | 20.83 uW (24.37 uW at ff_hot) | tt | transistors |
 | power: control logic after route | at most 100 uW | 52.61 uW | typical Liberty | routed netlist |
-| power in all (specification's goal) | at most 100 uW | 69.88 uW | tt | transistors and routed netlist |
-| comparator decision time at 1 mV | at most 5 ns | 1.281 ns | ss_cold, 0.55 V | transistors |
-| comparator input noise (.noise estimate) | at most 0.5 mV | 0.211 mV | tt, 0.55 V | transistors |
-| comparator offset sigma, 10 samples, no trim | at most 2.5 mV | 2.23 mV | tt | transistors |
-| kickback residue T/2 after a decision | at most 0.6 mV | 0.040 mV | ss_hot, 0.65 V | transistors |
+| power in all (specification's goal) | at most 100 uW | 73.44 uW | tt | transistors and routed netlist |
+| comparator decision time at 1 mV | at most 5 ns | 1.241 ns | ss_cold, 0.55 V | transistors |
+| comparator input noise (.noise estimate) | at most 0.5 mV | 0.221 mV | tt, 0.55 V | transistors |
+| comparator offset sigma, 10 samples, no trim | at most 2.5 mV (project row) | 3.07 mV, not met | tt | transistors |
+| kickback residue T/2 after a decision | at most 0.6 mV | 0.041 mV | ss_hot, 0.65 V | transistors |
+| comparator trip shift from moving one of bits 8 to 5 | at most 0.05 mV (project row) | 0.092 mV, not met (0.057 to 0.084 mV at the other corners) | ff_hot | transistors |
 
-Transistors: comparator and switches extracted, the rest schematic. Model: the real-number model
-below, its parameters from block decks on the same netlists at the corner and sample named.
+Transistors: comparator, switches and arrays extracted, drivers schematic. Model: the real-number
+model below, its parameters from block decks on the same netlists at the corner and sample named.
+Sample 3 draws a comparator offset of 4.3 mV (ss_cold) and 5.2 mV (ss_hot), and at ss_hot the
+model's noise estimate from the noise deck reads 0.59 mV for that sample against 0.17 mV for the
+other two. That noise beside the 0.56 mV of quantization noise gives 57.7 dB, the SNDR measured. The noise deck holds the latch
+nodes at the levels of a transient at zero input, which a 5 mV offset moves away from the
+comparator's own trip point; how far that inflates the estimate was not measured.
 
 Kickback with the neutralization, without it and with the dummies wired to their own side, at
 one corner and common mode (tt, 0.60 V, the kickback deck, `make comparator_runs` of 2026-12-26,
@@ -125,24 +131,24 @@ project row `kickback_peak_mismatch` (table below).
 
 <!-- rows: the table below is generated by docs/results.py from the sign-off run; edit that, not the table -->
 
-Every row of the specification and of the project's reviews, from the CI run of 2026-12-26 on a clean clone (commit 743db6a). Basis: what
+Every row of the specification and of the project's reviews, from the CI run of 2026-12-26 on a clean clone (commit f4a838a). Basis: what
 the figure's bench simulates. Status as signoff printed it, which calls every simulated
 netlist that holds a schematic cell 'on the schematic'.
 
 | row | limit | figure | where | basis | status |
 |---|---|---|---|---|---|
-| kickback: Residual differential kickback on the CDAC top plates, T/2 after each decision | at most 0.6 mV | 0.04025 mV | ss_hot vcm=0.65 | transistors: comparator and switches extracted, arrays schematic | met on the schematic |
-| kickback_mismatch: Residual kickback with mismatch between the input pair and its neutralization | at most 0.6 mV | 0.00944 mV | tt sample 7 | transistors: comparator and switches extracted, arrays schematic | met on the schematic |
-| kickback_stretch: Residual kickback, stretch | at most 0.3 mV | 0.04025 mV | ss_hot vcm=0.65 | transistors: comparator and switches extracted, arrays schematic | met on the schematic (stretch) |
-| decision_time: Decision time at 1 mV overdrive, at each input common mode the switching presents | at most 5 ns | 1.2809 ns | ss_cold vcm=0.55 | transistors: comparator and switches extracted, arrays schematic | met on the schematic |
-| noise: Input-referred noise, a schematic estimate from .noise | at most 0.5 mV | 0.21067 mV | tt vcm=0.55 | transistors: comparator extracted, .noise estimate | met on the schematic |
-| levels: Eight DC levels converted back to back: largest error from their fitted line | at most 2 LSB | 0 LSB | tt | transistors: comparator and switches extracted, arrays and drivers schematic | met on the schematic |
-| levels: Eight DC levels converted back to back: largest error from their fitted line | at most 3 LSB | 0.393 LSB | ss_cold | transistors: comparator and switches extracted, arrays and drivers schematic | met on the schematic |
-| model_agreement: Largest difference between the model's and the transistors' codes for the eight levels | at most 1 LSB | 1 LSB | ss_cold | transistors: comparator and switches extracted, arrays and drivers schematic | met on the schematic |
-| power_analog: Supply and reference power of the transistor converter | at most 100 uW | 17.27 uW | tt | transistors: comparator and switches extracted, arrays and drivers schematic | met on the schematic |
-| sndr: SNDR at -1 dBFS, on the model | at least 56 dB | 60.686 dB | ss_hot sample 1 | model, from block decks on extracted comparator and switches | met on the schematic |
-| dnl: DNL, on the model | at most 0.6 LSB | 0.2065 LSB | ss_cold sample 3 | model, from block decks on extracted comparator and switches | met on the schematic |
-| sfdr_stretch: SFDR at -1 dBFS, on the model, stretch | at least 72 dBc | 79.787 dBc | ss_hot sample 3 | model, from block decks on extracted comparator and switches | met on the schematic (stretch) |
+| kickback: Residual differential kickback on the CDAC top plates, T/2 after each decision | at most 0.6 mV | 0.04064 mV | ss_hot vcm=0.65 | transistors: comparator, switches and arrays extracted | met on the schematic |
+| kickback_mismatch: Residual kickback with mismatch between the input pair and its neutralization | at most 0.6 mV | 0.01024 mV | tt sample 7 | transistors: comparator, switches and arrays extracted | met on the schematic |
+| kickback_stretch: Residual kickback, stretch | at most 0.3 mV | 0.04064 mV | ss_hot vcm=0.65 | transistors: comparator, switches and arrays extracted | met on the schematic (stretch) |
+| decision_time: Decision time at 1 mV overdrive, at each input common mode the switching presents | at most 5 ns | 1.241 ns | ss_cold vcm=0.55 | transistors: comparator, switches and arrays extracted | met on the schematic |
+| noise: Input-referred noise, a schematic estimate from .noise | at most 0.5 mV | 0.22119 mV | tt vcm=0.55 | transistors: comparator extracted, .noise estimate | met on the schematic |
+| levels: Eight DC levels converted back to back: largest error from their fitted line | at most 2 LSB | 0.31 LSB | tt | transistors: comparator, switches and arrays extracted, drivers schematic | met on the schematic |
+| levels: Eight DC levels converted back to back: largest error from their fitted line | at most 3 LSB | 0.464 LSB | ss_cold | transistors: comparator, switches and arrays extracted, drivers schematic | met on the schematic |
+| model_agreement: Largest difference between the model's and the transistors' codes for the eight levels | at most 1 LSB | 1 LSB | ss_cold | transistors: comparator, switches and arrays extracted, drivers schematic | met on the schematic |
+| power_analog: Supply and reference power of the transistor converter | at most 100 uW | 20.83 uW | tt | transistors: comparator, switches and arrays extracted, drivers schematic | met on the schematic |
+| sndr: SNDR at -1 dBFS, on the model | at least 56 dB | 57.697 dB | ss_hot sample 3 | model, from block decks on extracted comparator, switches and arrays | met on the schematic |
+| dnl: DNL, on the model | at most 0.6 LSB | 0.4078 LSB | ss_hot sample 3 | model, from block decks on extracted comparator, switches and arrays | met on the schematic |
+| sfdr_stretch: SFDR at -1 dBFS, on the model, stretch | at least 72 dBc | 73.569 dBc | ss_hot sample 3 | model, from block decks on extracted comparator, switches and arrays | met on the schematic (stretch) |
 | logic_bench: Failures of the self-checking bench of the conversion control around the model | at most 0  | 0  | tt | logic simulation (Verilator, Icarus) | met |
 | logic_reset: Outputs still unknown after reset, in Icarus | at most 0  | 0  | tt | logic simulation (Verilator, Icarus) | met |
 | setup_slack: Setup slack after route, kit's slow Liberty, 5 % derate | at least 0 ns | 11.242 ns | tt | routed netlist (OpenROAD, OpenSTA, Icarus with SDF) | met |
@@ -150,35 +156,39 @@ netlist that holds a schematic cell 'on the schematic'.
 | route_drc: Violations left by the router | at most 0  | 0  | tt | routed netlist (OpenROAD, OpenSTA, Icarus with SDF) | met |
 | route_antenna: Antenna violations of the routed logic | at most 0  | 0  | tt | routed netlist (OpenROAD, OpenSTA, Icarus with SDF) | met |
 | logic_power: Post-route logic power on the conversion workload | at most 100 uW | 52.605 uW | tt | routed netlist (OpenROAD, OpenSTA, Icarus with SDF) | met |
-| levels_mismatch: Eight DC levels over fixed-seed mismatch samples: largest error from their fitted line | at most 2 LSB | 0 LSB | tt sample 1 | transistors: comparator and switches extracted, arrays and drivers schematic | met on the schematic |
-| decision_time_small: Decision time at overdrives from 1 uV to 100 mV beyond the trip point, against the held bit | at most 5 ns | 0.9508 ns | tt | transistors: comparator and switches extracted, arrays schematic | met on the schematic |
-| offset_sigma: Comparator offset, sigma over mismatch samples, reported without trim | at most 2.5 mV | 2.2297 mV | tt, sigma of 10 samples | transistors: comparator and switches extracted, arrays schematic | met on the schematic |
-| hold_margin: Sampling switch off to the first clkc at the comparator, every conversion | at least 10 ns | 16.801 ns | ss_hot | transistors: comparator and switches extracted, arrays and drivers schematic | met on the schematic |
-| first_conversion: First conversion after power-up against the same level converted later | at most 1 LSB | 0 LSB | tt | transistors: comparator and switches extracted, arrays and drivers schematic | met on the schematic |
-| over_range: Code of a conversion at 1.02 of full scale, which must saturate | at least 1023  | 1023  | tt | transistors: comparator and switches extracted, arrays and drivers schematic | met on the schematic |
-| kick_dnl: DNL of the model with the kickback residue alone on ideal arrays | at most 0.2 LSB | 0.0603 LSB | ss_hot sample 3 | model, from block decks on extracted comparator and switches | met on the schematic |
+| levels_mismatch: Eight DC levels over fixed-seed mismatch samples: largest error from their fitted line | at most 2 LSB | 0.452 LSB | tt sample 3 | transistors: comparator, switches and arrays extracted, drivers schematic | met on the schematic |
+| trip_shift: Comparator trip shift from moving one of bits 8 to 5 either way, the largest, on floating plates | at most 0.05 mV | 0.0924 mV | ff_hot | transistors: comparator, switches and arrays extracted, drivers schematic | missed on the schematic |
+| offset_sigma: Comparator offset, sigma over mismatch samples, reported without trim | at most 2.5 mV | 3.0689 mV | tt, sigma of 10 samples | transistors: comparator, switches and arrays extracted | missed on the schematic |
+| hold_margin: Sampling switch off to the first clkc at the comparator, every conversion | at least 10 ns | 16.797 ns | ss_hot | transistors: comparator, switches and arrays extracted, drivers schematic | met on the schematic |
+| first_conversion: First conversion after power-up against the same level converted later | at most 1 LSB | 0 LSB | tt | transistors: comparator, switches and arrays extracted, drivers schematic | met on the schematic |
+| over_range: Code of a conversion at 1.02 of full scale, which must saturate | at least 1023  | 1023  | tt | transistors: comparator, switches and arrays extracted, drivers schematic | met on the schematic |
+| dnl_typical: DNL of the model at typical, nominal devices | at most 0.6 LSB | 0.1158 LSB | tt | model, from block decks on extracted comparator, switches and arrays | met on the schematic |
+| kick_dnl: DNL of the model with the kickback residue alone on ideal arrays | at most 0.2 LSB | 0.0539 LSB | ss_hot sample 1 | model, from block decks on extracted comparator, switches and arrays | met on the schematic |
 | clkc_pulses: Changes of any sp or sn while clkc is high, in the routed netlist simulated with its delays | at most 0  | 0  | tt | routed netlist (OpenROAD, OpenSTA, Icarus with SDF) | met |
-| parasitic: Top-plate parasitic over the array, comparator and switches on the plate | at most 6 % | 6.3007 % | ff_hot | transistors: comparator and switches extracted, arrays and drivers schematic | missed on the schematic |
-| stress_convert: Largest terminal difference of any switch or comparator device while converting | at most 1.32 V | 1.434 V | ff_hot | transistors: comparator and switches extracted, arrays and drivers schematic | missed on the schematic |
-| stress_bootstrap: Largest terminal difference of any bootstrap device from power-up | at most 1.32 V | 1.3497 V | ff_hot | transistors: switches extracted, with the isolated well's junctions added | missed on the schematic |
-| residual_next: Kickback residue on the plates just before the next decision, every overdrive | at most 0.05 mV | 0.05858 mV | ff_hot vcm=0.55 | transistors: comparator and switches extracted, arrays schematic | missed on the schematic |
-| kickback_peak: Peak differential excursion of the floating plates within 3 ns of clkc rising, at 1 and 10 mV of either sign | at most 0.98 mV | 0.55102 mV | ff_hot vcm=0.55 | transistors: comparator and switches extracted, arrays schematic | met on the schematic |
-| kickback_bare_peak: Peak plate excursion of the latch without neutralization, for the datasheet | at most 0.98 mV | 1.0822 mV | tt | transistors: bare latch schematic, switches extracted | missed on the schematic (stretch) |
-| clkc_off: Outputs parted to clkc falling at the comparator, the self-timed clock gate | at most 1.5 ns | 0.6913 ns | ss_cold vcm=0.55 | transistors: comparator and switches extracted, arrays schematic | met on the schematic |
-| hysteresis: Trip point shift between the two held previous decisions | at most 0.2 mV | 0.015854 mV | ss_hot vcm=0.65 | transistors: comparator and switches extracted, arrays schematic | met on the schematic |
-| kickback_bare: Residual kickback of the latch without neutralization, for the datasheet | at most 0.6 mV | 0.03024 mV | tt | transistors: bare latch schematic, switches extracted | met on the schematic (stretch) |
+| switch_ron: On-resistance of each sampling switch, the largest over the track, from 0.1 to 1.1 V in | at most 150 ohm | 129.51 ohm | ss_hot | transistors: switches and arrays extracted, with the isolated well's junctions added | met on the schematic |
+| first_sample: Track error at the end of the first track after power-up | at most 0.195 mV | 0.00092028 mV | ff_hot | transistors: switches and arrays extracted, with the isolated well's junctions added | met on the schematic |
+| parasitic: Top-plate parasitic over the array, comparator and switches on the plate | at most 6 % | 5.7628 % | ff_hot | transistors: comparator, switches and arrays extracted, drivers schematic | met on the schematic |
+| stress_convert: Largest terminal difference of any switch or comparator device while converting | at most 1.32 V | 1.433 V | ff_hot | transistors: comparator, switches and arrays extracted, drivers schematic | missed on the schematic |
+| stress_bootstrap: Largest terminal difference of any bootstrap device from power-up | at most 1.32 V | 1.3497 V | ff_hot | transistors: switches and arrays extracted, with the isolated well's junctions added | missed on the schematic |
+| residual_next: Kickback residue on the plates just before the next decision, every overdrive | at most 0.05 mV | 0.05505 mV | ff_hot vcm=0.55 | transistors: comparator, switches and arrays extracted | missed on the schematic |
+| kickback_peak: Peak differential excursion of the floating plates within 3 ns of clkc rising, at 1 and 10 mV of either sign | at most 0.98 mV | 0.29107 mV | ff_hot vcm=0.65 | transistors: comparator, switches and arrays extracted | met on the schematic |
+| kickback_peak_mismatch: Peak excursion within 3 ns of clkc, 1 and 10 mV of either sign, over the 10 mismatch samples of kickback_mismatch | at most 0.98 mV | 0.31647 mV | tt sample 9 | transistors: comparator, switches and arrays extracted | met on the schematic |
+| kickback_bare_peak: Peak plate excursion of the latch without neutralization, for the datasheet | at most 0.98 mV | 1.0326 mV | tt | transistors: bare latch schematic, switches and arrays extracted | missed on the schematic (stretch) |
+| clkc_off: Outputs parted to clkc falling at the comparator, the self-timed clock gate | at most 1.5 ns | 0.6905 ns | ss_cold vcm=0.55 | transistors: comparator, switches and arrays extracted | met on the schematic |
+| hysteresis: Trip point shift between the two held previous decisions | at most 0.2 mV | 0.016161 mV | ss_hot vcm=0.6 | transistors: comparator, switches and arrays extracted | met on the schematic |
+| kickback_bare: Residual kickback of the latch without neutralization, for the datasheet | at most 0.6 mV | 0.00837 mV | tt | transistors: bare latch schematic, switches and arrays extracted | met on the schematic (stretch) |
 
 <!-- end of the generated rows -->
 
-The rows not met stand in `signoff/pending` with their best figure, and their three attempts are
-recorded in `docs/attempts/`: stress_convert (1.434 V at ff_hot, 1.331 V at tt), stress_bootstrap
-(1.350 V at ff_hot), residual_next (0.0586 mV at ff_hot, 0.55 V) and parasitic (6.301 % at
-ff_hot). The tables by corner, the codes of the eight levels and the model's figures at each run
-are in the results page, made by `make plots` from the run. At the crossings of the operating
-ranges (crossings page, run of 2026-12-25 on the same layouts, before the drivers of bits 8 to 5
-were doubled) the decision time is 1.292 ns at worst (ss_fast_passives, 0.55 V), and two rows miss
-that are open at the locked corners too: the parasitic, 6.32 % at ff_hot_lv, and the bootstrap's
-terminal difference, 1.353 V at ff_slow_passives.
+The rows not met stand in `signoff/pending` with their best figure: stress_convert (1.433 V at
+ff_hot, 1.330 V at tt), stress_bootstrap (1.350 V at ff_hot), residual_next (0.0551 mV at ff_hot,
+0.55 V) and trip_shift (0.092 mV at ff_hot), each with three attempts recorded in
+`docs/attempts/`, and offset_sigma (3.07 mV over the 10 samples; about 2.7 mV over 30 seeds of
+the model's trip deck, so the earlier 2.23 mV came from a lucky draw), whose analysis is in the
+failure notes. The parasitic row, open with the schematic's estimated wire loads, is met with the
+drawn arrays. The tables by corner, the codes of the eight levels and the model's figures at each
+run are in the results page, made by `make plots` from the run. The crossings page (run of
+2026-12-25) predates the drawn arrays and the present drivers and was not rerun.
 
 ### Full scale and LSB
 
@@ -188,13 +198,13 @@ over the gain of the eight levels' line (convert, same run):
 | corner | gain | full scale | LSB |
 |---|---|---|---|
 | nominal | 1 | 2.000 V | 1.953 mV |
-| tt | 1.0547 | 1.896 V | 1.852 mV |
-| ss_cold | 1.0497 | 1.905 V | 1.861 mV |
-| ss_hot | 1.0497 | 1.905 V | 1.861 mV |
-| ff_hot | 1.0588 | 1.889 V | 1.845 mV |
+| tt | 1.0506 | 1.904 V | 1.859 mV |
+| ss_cold | 1.0455 | 1.913 V | 1.868 mV |
+| ss_hot | 1.0454 | 1.913 V | 1.868 mV |
+| ff_hot | 1.0547 | 1.896 V | 1.852 mV |
 
 The specification's -1 dBFS stays 0.891 V peak, of the nominal 2.0 V; it fits inside the measured
-range at every corner, whose smallest half is 0.944 V at ff_hot.
+range at every corner, whose smallest half is 0.948 V at ff_hot.
 
 ![Departure of the eight levels from their fitted line at each corner](levels.png)
 
@@ -202,15 +212,42 @@ range at every corner, whose smallest half is 0.944 V at ff_hot.
 
 ![Decision time against ln(1/Vid) at tt, 0.60 V](decision.png)
 
-The decision time grows by about 51 ps for each factor of e less overdrive, from 0.375 ns at
-100 mV to 0.951 ns at 1 uV (decision_sweep, tt).
+The decision time grows by about 49 ps for each factor of e less overdrive, from 0.365 ns at
+100 mV to 0.933 ns at 1 uV (`make decision_sweep`, tt, comparator, switches and arrays
+extracted, 2026-12-26; outside CI, whose time it would add to).
+
+### Trip shift from the bottom-plate drivers
+
+At each clkc rise the comparator's common source falls from vdd and kicks both top plates by 12
+to 23 mV in common mode. The array halves held by the drivers' NMOS and those held by their PMOS
+from vref return that kick at different rates, so the plates part while the comparator
+integrates, and the trip point moves with the bits that have been moved. The trip_shift bench
+simulates the whole analog top with its drivers, pre-drivers and vref through 10 ohm, and finds
+the trip on the floating plates by bisection with the reset pattern and with each of bits 8 to 5
+moved either way (same CI run):
+
+| corner | largest shift | bit 8, P / N | with bits 8 to 5 moved by sp |
+|---|---|---|---|
+| tt | 0.067 mV | -0.067 / +0.067 mV | -0.147 mV |
+| ss_cold | 0.084 mV | -0.084 / +0.064 mV | -0.166 mV |
+| ss_hot | 0.057 mV | -0.057 / +0.050 mV | -0.138 mV |
+| ff_hot | 0.092 mV | +0.084 / -0.092 mV | +0.129 mV |
+
+With the drivers of bits 8 to 5 at a quarter of today's size and no decoupling, bit 8 alone
+shifted the trip by 0.508 mV at ff_hot. The drivers of bits 8 to 5 are now sixteen times their
+settling size and vref has 30 pF of cap_cmim on chip (two plates of 100 x 100 um). The project
+row of at most 0.05 mV a shift (0.1 LSB of the DNL budget over the four shifts that add at a
+major transition) is still missed: stronger drivers move tt and ff_hot in opposite directions
+(attempts in `docs/attempts/trip_shift-1.md` to `-3.md`). The model carries each measured shift,
+and the DNL and SNDR rows above are met with them.
+
 
 ## The real-number model
 
 `model/tabnix_model.sv` is the analog top as real numbers, with `sar_ctrl` itself as the logic
 (`model/model_top.sv`, built by Verilator). Its equations, each parameter fitted by
 `python3 -m tabnix.model` from short block decks simulated at the run's corner and mismatch
-sample (comparator and switches extracted):
+sample (comparator, switches and arrays extracted):
 
 | part | equation | from |
 |---|---|---|
@@ -243,18 +280,20 @@ reference.
 
 | figure at the slow corners, 3 samples each | ss_cold | ss_hot |
 |---|---|---|
-| SNDR (dB) | 60.94 to 61.01 | 60.69 to 60.81 |
-| SFDR (dBc) | 80.96 to 83.02 | 79.79 to 80.90 |
-| DNL (LSB) | 0.098 to 0.207 | 0.122 to 0.207 |
-| INL (LSB) | 0.152 to 0.204 | 0.163 to 0.233 |
-| top-plate parasitic from the steps (%) | 5.17 to 5.21 | 5.18 to 5.21 |
-| comparator offset (mV) | -1.64 to 0.22 | -1.75 to 0.98 |
-| comparator noise (mV rms) | 0.120 to 0.123 | 0.181 to 0.190 |
-| largest kickback residue a decision (mV) | 0.022 to 0.025 | 0.029 to 0.032 |
+| SNDR (dB) | 60.03 to 60.96 | 57.70 to 60.77 |
+| SFDR (dBc) | 75.18 to 84.23 | 73.57 to 82.66 |
+| DNL (LSB) | 0.090 to 0.376 | 0.160 to 0.408 |
+| INL (LSB) | 0.183 to 0.298 | 0.239 to 0.357 |
+| top-plate parasitic from the steps (%) | 4.77 to 4.81 | 4.78 to 4.81 |
+| comparator offset (mV) | 0.33 to 4.25 | 1.42 to 5.23 |
+| comparator noise (mV rms) | 0.117 to 0.258 | 0.174 to 0.593 |
+| largest kickback residue a decision (mV) | 0.023 to 0.025 | 0.029 to 0.032 |
+| largest trip shift of bits 8 to 5 (mV) | 0.078 to 0.081 | 0.066 to 0.073 |
 
-The trip shift between the held decisions stayed under the fine staircase's 0.11 mV step in every
-run. A model run takes 108 to 113 s in CI, of which the block decks take about 95 s and the three
-records a few seconds.
+In every run sample 3 is the worst: its comparator offset is the largest, and at ss_hot its noise
+estimate too (above). The trip shift between the held decisions stayed under the fine
+staircase's 0.11 mV step in every run. A model run takes 193 to 246 s in CI, as long as its trip-shift deck, which runs beside the
+other decks; the three records take a few seconds.
 
 ![The model's output spectrum at ss_cold, sample 1: -1 dBFS at 998.8 kHz](spectrum.png)
 
@@ -355,36 +394,36 @@ stays within its row.
 
 | budget of the plan | value | run |
 |---|---|---|
-| bootstrap droop at most 0.1 LSB (0.195 mV) over 360 ns at ff_hot | 0.344 mV | bootstrap bench, ff_hot, switches extracted |
+| bootstrap droop at most 0.1 LSB (0.195 mV) over 360 ns at ff_hot | 0.317 mV | bootstrap bench, ff_hot, switches and arrays extracted |
 | comparator at most 150 fJ a decision | about 182 fJ at tt, and 142 fJ more in its kit-cell logic | a copy of the kickback deck at tt, vcm 0.6 V, comparator on its schematic, with the comparator and its logic on their own supply sources: charge over 32 decisions from 0.5 to 3.2 us, run on 2026-12-25 outside signoff; not rerun on the drawn comparator |
 | control logic 30 uW | 52.61 uW after route: 15.1 uW in the seven ungated flops, 9.0 uW in the 19 gated ones, 8.5 uW in the ten clock gates, 10.5 uW in the clock tree and its inverters, 9.5 uW in the rest | flow bench; the split from OpenSTA's report of each instance in a run of the flow script outside CI, 2026-12-26 |
 
-None is a row; the power in all, 69.88 uW, stays within the specification's 100 uW. The droop is
+None is a row; the power in all, 73.44 uW, stays within the specification's 100 uW. The droop is
 the leakage of the off dummy at 85 C that also sets the unmet `residual_next` row.
 
 ## Bench run times
 
-Measured in the CI run of 2026-12-26 on a clean clone (commit 743db6a) from the first to the last
-file written in each run folder, one thread a run, 8 runs at a time. The convert deck, the
-kickback deck, the decision bench's trip search and the dac_weights deck take time steps of at
-most 0.5, 0.5, 0.5 and 2 ns where the waves are quiet (the same codes and figures within a few
-uV, or ps for the hold margin, as with 0.1 ns), and the trip search takes 10 bisection steps
-(19.5 uV).
+Measured in the CI run of 2026-12-26 on a clean clone (commit f4a838a) from the first to the last
+file written in each run folder, one thread a run, 8 runs at a time (a model run starts its
+trip-shift deck beside its other decks, two ngspice runs at once).
 
 | bench | runs | seconds a run |
 |---|---|---|
-| convert (with the model's array deck at the nominal corners) | 7 | 432 to 491 |
-| kickback | 22 | 85 to 165 |
-| decision | 22 | 126 to 174 |
-| decision_sweep | 1 | 276 |
-| model | 6 | 108 to 113 |
-| dac_weights | 4 | 54 to 59 |
-| kickback_bare | 1 | 60 |
-| flow | 1 | 57 |
-| bootstrap | 4 | 10 |
+| convert (with the model's array deck at the nominal corners) | 7 | 408 to 549 |
+| model | 7 | 193 to 246 |
+| trip_shift | 4 | 164 to 193 |
+| decision | 22 | 131 to 178 |
+| kickback | 22 | 82 to 157 |
+| flow | 1 | 70 |
+| dac_weights | 4 | 59 to 70 |
+| kickback_bare | 1 | 64 |
+| bootstrap | 4 | 11 to 12 |
 | noise | 3 | 8 |
-| logic | 1 | 6 |
+| logic | 1 | 5 |
 
-The converter's specification check took 1310 s and its two planted faults 205 s (the array
-fault reruns the model at both slow corners over three samples); the comparator's and the
-bootstrap's configurations ran beside it. CI as a whole took 25 min 50 s on 8 cores.
+The converter's specification check took 1502 s and its two planted faults 204 s; the array's,
+comparator's and bootstrap's configurations ran beside it. CI as a whole took 28 min 59 s on 8
+cores. The run before (commit 79484b1) took 35 min 36 s: the array fault then reran the model at
+both slow corners over three samples, four at a time, and the trip-shift deck ran after the
+model's other decks. The fault is now aimed at the model's DNL at tt (project row `dnl_typical`),
+the deck runs beside the others, and the decision sweep (293 s) is a make target.
