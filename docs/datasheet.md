@@ -239,7 +239,10 @@ settling size and vref has 30 pF of cap_cmim on chip (two plates of 100 x 100 um
 row of at most 0.05 mV a shift (0.1 LSB of the DNL budget over the four shifts that add at a
 major transition) is still missed: stronger drivers move tt and ff_hot in opposite directions
 (attempts in `docs/attempts/trip_shift-1.md` to `-3.md`). The model carries each measured shift,
-and the DNL and SNDR rows above are met with them.
+and the DNL and SNDR rows above are met with them. Eight levels from -3.5 to +3.5 LSB about
+zero, converted on transistors at tt and at ss_cold, give codes 508 to 515, one code apart,
+and the model gives the same codes (the convert deck with those levels, outside signoff,
+2026-12-26).
 
 
 ## The real-number model

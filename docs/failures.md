@@ -113,6 +113,32 @@
   drawn blocks, converts once at the nominal corner, reports each step and once a minute while
   ngspice runs, prints the codes with gain, offset and power, and names the open rows of its
   figures with their reasons (make run, tt, 516 s, 2026-12-26).
+- The comparator's trip point moved with the bits moved: bit 8 shifted it by 0.508 mV at ff_hot
+  and 0.080 mV at tt (trip_shift deck, arrays extracted, 2026-12-26). Cause: the halves held by
+  the drivers' NMOS return the comparator's common-mode kick more slowly than those held by their
+  PMOS, the more so at ff_hot, and vref's 10 ohm offsets a part of it; decoupling vref alone
+  raised the ff_hot shift to 0.873 mV. Fix: drivers of bits 8 to 5 four times stronger and 30 pF
+  on vref, 0.092 mV at ff_hot and 0.067 mV at tt; the row of 0.05 mV stays open (attempts in
+  `docs/attempts/trip_shift-1.md` to `-3.md`).
+- Larger pre-drivers for bits 8, 7 and 6 (8x, 4x and 2x cells) made the DAC reset kick bit 4's
+  bottom plate below ground, 1.382 V from drain to gate of its least-size PMOS (convert, tt).
+  Cause: the faster edges of the larger drivers. Fix: the pre-drivers kept, bit 4's driver at
+  wn 0.3 um, wp 0.6 um and bit 3's PMOS at 0.3 um: 1.330 V at tt, on the comparator's outp as
+  before.
+- The trip-shift deck's first runs inverted the reset pattern's bracket and, in one mismatch
+  sample with a 1.49 mV offset, never bracketed. Causes: cen started high, so three decisions
+  fell on unsampled plates; and the bisection's vernier lost its base value at each track,
+  since the switches drive the plates while they track. Fixes: cen starts low, and the vernier
+  steps in 5 ns after the switches open.
+- The trip-shift deck stopped at ss_cold on a time step too small in a diode of a switch's
+  isolated well. Fix: rshunt of 1 Tohm, then gmin 1e-10 once the drivers grew (60 pA across a
+  plate's junction at 0.6 V, alike on both plates).
+- CI took 35 min 36 s once the arrays were drawn (commit 79484b1). Cause: the trip-shift deck
+  added about 180 s to each model run, and the array's planted fault reran the model at both
+  slow corners over three samples, four at a time, after the specification's rows. Fix: the
+  fault is aimed at a project row on the model's DNL at tt (one run), the model starts the
+  trip-shift deck beside its other decks, and the decision sweep is a make target: 28 min 59 s
+  (commit f4a838a).
 
 ## Comparator and its logic
 
