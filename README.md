@@ -25,7 +25,7 @@ that the comparator's kickback onto the floating top plates is cancelled over co
 
 ## Results
 
-Every figure below is from the CI run of 2026-12-26 on a clean clone (commit f4a838a, `.ci/run`,
+Every figure below is from the CI run of 2026-12-26 on a clean clone (commit 066d990, `.ci/run`,
 which runs `signoff run` on each configuration in `signoff/`). The comparator, the
 bootstrapped switch and the CDAC array are drawn and simulated as extracted from their layouts
 (capacitance); the bottom-plate drivers, their pre-drivers and the bare latch are schematics.

@@ -5,7 +5,7 @@ The design review of the plan found twelve faults (R1 to R12), a second reading 
 converter as drawn and modelled found five (R20 to R24). The findings, their failing cases and
 the fixes are in the design review document. This page gives, for each finding, the run that
 shows it and its present state. Figures come from the CI run of 2026-12-26 on a clean clone
-(commit f4a838a, `signoff run signoff/tabnix.toml`, verdict SIGNOFF OPEN), with the
+(commit 066d990, `signoff run signoff/tabnix.toml`, verdict SIGNOFF OPEN), with the
 comparator, the bootstrapped switches and both arrays extracted from their layouts and the
 drivers on their schematics, at the corner named; model figures from the model bench at ss_cold
 and ss_hot over 3 samples each; logic figures from the logic and flow benches; other runs are
@@ -24,7 +24,7 @@ named where they are used.
 | R9 | Decision bench without the trip point | `decision`: the trip point is found first by bisection with each held previous decision, then trip plus and minus 1 mV of both signs, polarity checked; project row `offset_sigma` over 10 mismatch samples | t_dec 0.42 ns (ff_hot) to 1.24 ns (ss_cold), limit 5 ns; offset sigma 3.07 mV over the 10 samples, limit 2.5 mV (2.23 mV over the earlier draw of the same seeds; 2.69 mV over 30 seeds of the model's trip deck) | decision time met; offset sigma open: listed in `signoff/pending` with its analysis |
 | R10 | Noise at a chance operating point | `noise`: latch nodes held at their mid-integration levels from a transient of the same deck; a transient-fallback operating point fails the run (`tests/test_noise.py`) | 0.221 mV at tt, vcm 0.55 V, limit 0.5 mV (0.346 mV with the dummies' drawn junctions, R23) | met |
 | R11 | Logic power budget | `flow`: post-route power from a gate-level run of eight conversions with the routed parasitics; sar_ctrl has 26 flip-flops (`tests/test_logic_size.py`, Yosys), the 19 result flops on ten kit clock gates | 52.61 uW (plan 30 uW; 76.8 uW before the clock gates); power in all 73.44 uW, limit 100 uW | row and goal met; the plan's budget not met (datasheet) |
-| R12 | CI time | one transient a run; the bare latch at tt only; short block decks for the model, the trip-shift deck beside the others; the configurations run at once; rows ordered so that the longest runs start first; the array's planted fault aimed at one model run (project row `dnl_typical`); the decision sweep a make target (`make decision_sweep`); bench times in the datasheet | CI 28 min 59 s on 8 cores (CI run of 2026-12-26, commit f4a838a): the converter's rows 1502 s, its two faults 204 s; 35 min 36 s before the fault was aimed at one model run and the sweep moved (commit 79484b1) | within 30 minutes, by 61 s |
+| R12 | CI time | one transient a run; the bare latch at tt only; short block decks for the model, the trip-shift deck beside the others; the configurations run at once; rows ordered so that the longest runs start first; the array's planted fault aimed at one model run (project row `dnl_typical`); the decision sweep a make target (`make decision_sweep`); bench times in the datasheet | CI 28 min 54 s on 8 cores (CI run of 2026-12-26, commit 066d990): the converter's rows 1495 s, its two faults 204 s; 35 min 36 s before the fault was aimed at one model run and the sweep moved (commit 79484b1) | within 30 minutes, by 66 s |
 | S1 | One averaged step a bit | `dac_weights` prints `step_p8` to `step_p0` and `step_n8` to `step_n0`, each measured in its own direction (`tests/test_weights.py`); the model's array deck measures both directions and `model/tabnix_model.sv` applies `step_p[k]` when sp[k] is set and `step_n[k]` when sn[k] is (`tests/test_model.py`: a short P step of bit 8 moves only codes decided P higher) | bit 8: 243.26 mV at tt, equal both ways on the nominal netlist | done |
 | R13 | DAC controls decoded from the binary count | `rtl/sar_ctrl.sv`: one flop a half pair (`p_higher`, `n_higher`), gated by `dvalid` or `smp`, two flops that never change at the same edge; `tests/test_sar_ctrl_edges.py` (Icarus) checks every clock edge; `flow`: project row `clkc_pulses`, the routed netlist in Icarus with OpenSTA's SDF at typical and slow, no change of sp or sn while clkc is high | 26 flip-flops; 0 failures over 39 conversions; 0 changes while clkc is high | met |
 | R14 | First conversion after power-up thrown away | `convert`: project row `first_conversion`, the first code's distance from the same level converted later, at most 1 LSB; the bootstrap bench's first track opens 36 ns after the supply ramp, as in the converter; project row `first_sample`, the track error at the end of the first track, at most 0.195 mV | first code 41 at tt, 0 LSB from the same level later at every corner; first track's error 0.0009 mV worst (ff_hot) | met |

@@ -27,13 +27,13 @@ gives the worst of them.
 | route_drc |  | 0 |  |  |  |
 | route_antenna |  | 0 |  |  |  |
 | logic_power | uW | 52.6 |  |  |  |
+| dnl_typical | LSB | 0.1158 |  |  |  |
 | levels_mismatch | LSB | 0.452 |  |  |  |
 | trip_shift | mV | 0.0668 | 0.0843 | 0.0566 | 0.0924 |
 | offset_sigma | mV | 3.069 |  |  |  |
 | hold_margin | ns | 17.01 | 16.83 | 16.8 | 17.04 |
 | first_conversion | LSB | 0 | 0 | 0 | 0 |
 | over_range |  | 1023 | 1023 | 1023 | 1023 |
-| dnl_typical | LSB | 0.1158 |  |  |  |
 | kick_dnl | LSB |  | 0.0476 | 0.0539 |  |
 | clkc_pulses |  | 0 |  |  |  |
 | switch_ron | ohm | 78.47 | 128.4 | 129.5 | 65.26 |
