@@ -78,8 +78,8 @@ Xglp2 glp2 sn2 vref vss sg13g2_inv_1
 Xglp1 glp1 sn1 vref vss sg13g2_inv_1
 
 * bottom-plate drivers
-* Load a half: 5.15 fF a unit plus its estimated wire, taken whole (the series
-* top plate would lower it). Sized for R_on*C <= 1 ns at ss_cold with 30 %
+* Load a half: 5.15 fF a unit plus its bottom-plate wiring as Magic extracts it from
+* the drawn array (layout/cdac.tcl), taken whole (the series top plate would lower it). Sized for R_on*C <= 1 ns at ss_cold with 30 %
 * margin: NMOS 0.86 kOhm um at 1.08 V gate drive, PMOS 2.8 kOhm um at 1.0 V
 * from vref, both at 10 mV across. Bits 8 to 5 are sixteen times that size. Twice:
 * a track that opens onto a plate 0.95 V away (after an over-range input) drives
@@ -91,74 +91,73 @@ Xglp1 glp1 sn1 vref vss sg13g2_inv_1
 * decision sees; at twice the size it reached 2.9 mV at ff_hot and turned three
 * decisions of 2 mV (convert, ff_hot, first CI run of 2026-12-26, commit 72449a1), at
 * four times 1.6 mV and none (convert, ff_hot, run of 2026-12-26 outside CI).
-* Four times again, with vref decoupled below: the same excursion moves the
-* comparator's trip by a shift that follows the bits moved (trip_shift bench). At
-* four times, moving bit 8 shifted the trip by 0.080 mV at tt and 0.508 mV at
-* ff_hot: NMOS-held halves return the kick more slowly than PMOS-held ones, the
-* more so at ff_hot, and vref's 10 ohm offsets a part of it. Stronger drivers
-* shrink the drivers' own share; the decoupling, the reference's (at four times
-* with 30 pF, bit 8 alone 0.508 -> 0.873 mV at ff_hot; at eight times without it
-* -0.147 mV at tt and +0.064 mV at ff_hot; at sixteen times with it -0.067 and
-* +0.092 mV; trip_shift deck, extracted array, 2026-12-26).
-* Below: load, R_on and tau of NMOS/PMOS (the load with the estimated wire).
+* Four times again (sixteen times the settling size), with vref decoupled below: the
+* same excursion moves the comparator's trip by a shift that follows the bits moved
+* (trip_shift bench). At four times the settling size, moving bit 8 shifted the trip by
+* 0.080 mV at tt and 0.508 mV at ff_hot: NMOS-held halves return the kick more slowly
+* than PMOS-held ones, the more so at ff_hot, and vref's 10 ohm offsets a part of it.
+* Bit 8's shift: with 30 pF on vref and the drivers at four times, 0.873 mV at ff_hot;
+* at eight times without it, -0.147 mV at tt and +0.064 mV at ff_hot; at sixteen times
+* with it, -0.067 and +0.084 mV (trip_shift deck, extracted array, 2026-12-26).
+* Below: load (extracted array), R_on and tau of NMOS/PMOS.
 * P side
-* bit 8: 742 fF, R_on 55/60 ohm, tau 0.04/0.045 ns
+* bit 8: 1.08 pF, R_on 55/60 ohm, tau 0.06/0.065 ns
 Xbhp8 ghp8 bhp8 vref vss bp_driver wn=16u wp=48u ng=32
 Xblp8 glp8 blp8 vref vss bp_driver wn=16u wp=48u ng=32
-* bit 7: 374 fF, R_on 0.11k/0.12k, tau 0.04/0.045 ns
+* bit 7: 559 fF, R_on 0.11k/0.12k, tau 0.06/0.067 ns
 Xbhp7 ghp7 bhp7 vref vss bp_driver wn=8u wp=24u ng=16
 Xblp7 glp7 blp7 vref vss bp_driver wn=8u wp=24u ng=16
-* bit 6: 190 fF, R_on 0.2k/0.22k, tau 0.04/0.045 ns
+* bit 6: 282 fF, R_on 0.2k/0.22k, tau 0.056/0.062 ns
 Xbhp6 ghp6 bhp6 vref vss bp_driver wn=4.8u wp=12.8u ng=16
 Xblp6 glp6 blp6 vref vss bp_driver wn=4.8u wp=12.8u ng=16
-* bit 5: 98 fF, R_on 0.22k/0.43k, tau 0.02/0.04 ns
+* bit 5: 153 fF, R_on 0.22k/0.43k, tau 0.034/0.066 ns
 Xbhp5 ghp5 bhp5 vref vss bp_driver wn=2.4u wp=6.4u ng=8
 Xblp5 glp5 blp5 vref vss bp_driver wn=2.4u wp=6.4u ng=8
-* bit 4: 52 fF, tau 0.1/0.14 ns. At least size (0.19/0.54 ns) its PMOS let the DAC
+* bit 4: 94 fF, tau 0.18/0.25 ns. At least size (0.34/0.98 ns) its PMOS let the DAC
 * reset, faster with bits 8 to 5 at sixteen times, kick its plate to 1.349 V from drain
 * to gate (xbhn4, convert, tt, 2026-12-26).
 Xbhp4 ghp4 bhp4 vref vss bp_driver wn=0.3u wp=0.6u ng=1
 Xblp4 glp4 blp4 vref vss bp_driver wn=0.3u wp=0.6u ng=1
-* bit 3: 29 fF, tau 0.15 ns (PMOS; 0.30 ns at least size), for the same reason
+* bit 3: 60 fF, tau 0.31 ns (PMOS; 0.62 ns at least size), for the same reason
 Xbhp3 ghp3 bhp3 vref vss bp_driver wn=0.15u wp=0.3u ng=1
 Xblp3 glp3 blp3 vref vss bp_driver wn=0.15u wp=0.3u ng=1
-* bit 2: 17 fF, least size, tau 0.18 ns
+* bit 2: 40 fF, least size, tau 0.42 ns
 Xbhp2 ghp2 bhp2 vref vss bp_driver wn=0.15u wp=0.15u ng=1
 Xblp2 glp2 blp2 vref vss bp_driver wn=0.15u wp=0.15u ng=1
-* bit 1: 12 fF, least size, tau 0.12 ns
+* bit 1: 18 fF, least size, tau 0.18 ns
 Xbhp1 ghp1 bhp1 vref vss bp_driver wn=0.15u wp=0.15u ng=1
 Xblp1 glp1 blp1 vref vss bp_driver wn=0.15u wp=0.15u ng=1
-* bit 0: 12 fF, least size, tau 0.12 ns
+* bit 0: 17 fF, least size, tau 0.17 ns
 Xb0p gb0p b0p vref vss bp_driver wn=0.15u wp=0.15u ng=1
 
 * N side
-* bit 8: 742 fF, R_on 55/60 ohm, tau 0.04/0.045 ns
+* bit 8: 1.08 pF, R_on 55/60 ohm, tau 0.06/0.065 ns
 Xbhn8 ghn8 bhn8 vref vss bp_driver wn=16u wp=48u ng=32
 Xbln8 gln8 bln8 vref vss bp_driver wn=16u wp=48u ng=32
-* bit 7: 374 fF, R_on 0.11k/0.12k, tau 0.04/0.045 ns
+* bit 7: 559 fF, R_on 0.11k/0.12k, tau 0.06/0.067 ns
 Xbhn7 ghn7 bhn7 vref vss bp_driver wn=8u wp=24u ng=16
 Xbln7 gln7 bln7 vref vss bp_driver wn=8u wp=24u ng=16
-* bit 6: 190 fF, R_on 0.2k/0.22k, tau 0.04/0.045 ns
+* bit 6: 282 fF, R_on 0.2k/0.22k, tau 0.056/0.062 ns
 Xbhn6 ghn6 bhn6 vref vss bp_driver wn=4.8u wp=12.8u ng=16
 Xbln6 gln6 bln6 vref vss bp_driver wn=4.8u wp=12.8u ng=16
-* bit 5: 98 fF, R_on 0.22k/0.43k, tau 0.02/0.04 ns
+* bit 5: 153 fF, R_on 0.22k/0.43k, tau 0.034/0.066 ns
 Xbhn5 ghn5 bhn5 vref vss bp_driver wn=2.4u wp=6.4u ng=8
 Xbln5 gln5 bln5 vref vss bp_driver wn=2.4u wp=6.4u ng=8
-* bit 4: 52 fF, tau 0.1/0.14 ns. At least size (0.19/0.54 ns) its PMOS let the DAC
+* bit 4: 94 fF, tau 0.18/0.25 ns. At least size (0.34/0.98 ns) its PMOS let the DAC
 * reset, faster with bits 8 to 5 at sixteen times, kick its plate to 1.349 V from drain
 * to gate (xbhn4, convert, tt, 2026-12-26).
 Xbhn4 ghn4 bhn4 vref vss bp_driver wn=0.3u wp=0.6u ng=1
 Xbln4 gln4 bln4 vref vss bp_driver wn=0.3u wp=0.6u ng=1
-* bit 3: 29 fF, tau 0.15 ns (PMOS; 0.30 ns at least size), for the same reason
+* bit 3: 60 fF, tau 0.31 ns (PMOS; 0.62 ns at least size), for the same reason
 Xbhn3 ghn3 bhn3 vref vss bp_driver wn=0.15u wp=0.3u ng=1
 Xbln3 gln3 bln3 vref vss bp_driver wn=0.15u wp=0.3u ng=1
-* bit 2: 17 fF, least size, tau 0.18 ns
+* bit 2: 40 fF, least size, tau 0.42 ns
 Xbhn2 ghn2 bhn2 vref vss bp_driver wn=0.15u wp=0.15u ng=1
 Xbln2 gln2 bln2 vref vss bp_driver wn=0.15u wp=0.15u ng=1
-* bit 1: 12 fF, least size, tau 0.12 ns
+* bit 1: 18 fF, least size, tau 0.18 ns
 Xbhn1 ghn1 bhn1 vref vss bp_driver wn=0.15u wp=0.15u ng=1
 Xbln1 gln1 bln1 vref vss bp_driver wn=0.15u wp=0.15u ng=1
-* bit 0: 12 fF, least size, tau 0.12 ns
+* bit 0: 17 fF, least size, tau 0.17 ns
 Xb0n gb0n b0n vref vss bp_driver wn=0.15u wp=0.15u ng=1
 
 * reference decoupling: 2 x 15 pF of cap_cmim (1.5 fF/um2), so that the common-mode kick's

@@ -72,7 +72,7 @@ PASS; `signoff/tabnix.toml` SIGNOFF OPEN, not signed off: six rows stand unmet i
 | kickback_bare_peak (stretch, no neutralization) | at most 0.98 mV | 1.033 mV | tt |
 | kickback_bare (stretch, no neutralization) | at most 0.6 mV | 0.0084 mV | tt |
 | comparator's kickback_peak on its short deck | at most 0.98 mV | 0.170 mV | ff_hot (comparator configuration) |
-| bootstrap's ron on its short deck | at most 150 ohm | 129.4 ohm | ss_hot (bootstrap configuration) |
+| bootstrap's ron on its short deck | at most 150 ohm | 129.2 ohm | ss_hot (bootstrap configuration) |
 | array's msb_ratio: bit 8 against the lower bits | at most 0.01 LSB | 0.0015 LSB | ff_hot (array configuration) |
 | offset_sigma (project row), 10 samples | at most 2.5 mV | 3.07 mV, not met | tt |
 | trip_shift (project row): trip shift from moving one of bits 8 to 5 | at most 0.05 mV | 0.092 mV, not met | ff_hot (0.057 to 0.084 mV elsewhere) |

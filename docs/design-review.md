@@ -35,6 +35,6 @@ named where they are used.
 | R19 | Over-range input overstresses a driver | `convert` adds a conversion at 1.02 of full scale (project row `over_range`, code 1023) followed by a track back to -7/8 of full scale, whose stress counts in `stress_convert`; drivers of bits 8 to 5 at twice their settling size | code 1023 at every corner; worst bit-8 to bit-5 bottom plate -0.240 V at tt on the schematic (convert, tt, before the layouts); the converter's worst terminal difference is now the comparator's outp (R2) | mended |
 | R20 | Common-mode kick turned differential by the drivers, in no model figure | `trip_shift` (benches/trip_shift.sp): the whole analog top with its arrays, 34 drivers, pre-drivers and vref through 10 ohm; the comparator's trip on the floating plates by bisection with the reset pattern and with each of bits 8 to 5 moved either way, and all four together (the shifts add); project row `trip_shift`, at most 0.05 mV (0.1 LSB of the DNL budget over the four shifts that add at a major transition). The model runs the same deck and adds each shift to every decision after its bit has moved (`tests/test_model.py`). Drivers of bits 8 to 5 four times stronger and 30 pF of cap_cmim on vref | 0.067 mV at tt, 0.084 mV at ss_cold, 0.057 mV at ss_hot, 0.092 mV at ff_hot (0.508 mV at ff_hot before the mend); the model with them: DNL 0.090 to 0.408 LSB, SNDR 57.7 to 61.0 dB. Levels at -3.5 to +3.5 LSB converted on transistors give codes 508 to 515, one code apart, at tt and ss_cold, and the model gives the same codes (the convert deck with those eight levels, outside signoff, 2026-12-26): the 2 LSB wide codes 511 and 512 that the review saw with the earlier drivers are gone | row open: listed in `signoff/pending` with three attempts; model done |
 | R21 | Neutralization not shown under mismatch | project row `kickback_peak_mismatch`, the peak over the 10 samples of kickback_mismatch; `make comparator_runs`: the peak with MN1 and MN2 at 0.9 to 1.1 of their width at tt and ff_hot, and the sizing sweep; MN1 and MN2 now 8 fingers of 0.75 um, sized for the worst of 1 and 10 mV | 0.255 to 0.316 mV over the samples (tt); at 0.9 to 1.1 of the width 0.271 to 0.281 mV at tt and 0.313 to 0.354 mV at ff_hot (docs/comparator_runs.md, 2026-12-26); worst peak at the corners 0.291 mV against 0.551 mV with the earlier width | met |
-| R22 | Switch judged without its worst corner and without its well | ss_hot in `signoff/bootstrap.toml`; project rows `switch_ron` and `first_sample` at every corner; the kit's isolbox at the drawn size in every deck that simulates the switch (`spice/bootstrap_wells.spice`, two lines of the analog top, the model's kickback deck), listed in the tool row | bootstrap configuration SIGNOFF PASS, ron 129.4 ohm at ss_hot; switch_ron 129.5 ohm worst (ss_hot), first_sample 0.0009 mV worst (ff_hot) | done |
+| R22 | Switch judged without its worst corner and without its well | ss_hot in `signoff/bootstrap.toml`; project rows `switch_ron` and `first_sample` at every corner; the kit's isolbox at the drawn size in every deck that simulates the switch (`spice/bootstrap_wells.spice`, two lines of the analog top, the model's kickback deck), listed in the tool row | bootstrap configuration SIGNOFF PASS, ron 129.2 ohm at ss_hot; switch_ron 129.5 ohm worst (ss_hot), first_sample 0.0009 mV worst (ff_hot) | done |
 | R23 | Extracted comparator carries undrawn junctions | the .ext file read: Magic gives a device shorted by design one source/drain terminal, and ext2spice fills the missing side of one finger a net with the net's Metal1 area; no drawing avoids it, so a tool row in `signoff/pending`; stand-in `make comparator_runs`: noise, decision and kickback at tt with the dummies' drawn junctions | as = 21.1 um2, ps = 179 um on one finger of MN1 and of MN2 against 0.40 um2 and 3.3 um drawn; with the drawn junctions at tt: noise 0.346 mV (0.221), t_dec 0.538 ns (0.612), offset 0.360 mV (0.029), peak 0.257 mV (0.254) | open (tool row), stand-in figures in the datasheet |
 | R24 | The bare latch is not the same latch | `sa_latch` holds M11 and Meq, and the comparator is sa_latch with MN1 and MN2; `kickback_bare` has no estimated loads; the datasheet's table of neutralized, bare and same-side from `make comparator_runs`, schematic beside extracted | tt, 0.60 V: peak 0.276, 1.133 and 1.854 mV on the schematic, 0.254, 0.842 and 1.385 mV extracted (neutralized, bare, same-side); residue 0.005 mV (schematic) and 0.008 mV (extracted) in all three | done |
