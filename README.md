@@ -85,7 +85,7 @@ half by the array's generator (the model's DNL at tt, about 1 LSB) and bit 4 of 
 one clock late (the logic bench); in the array's configuration one unit's via dropped to the
 next bit's lane (LVS) and the same left-out unit (msb_ratio); in the comparator's configuration
 the dummies wired to their own side (kickback peak) and a slip of the dummies' strap in the
-layout (LVS). The decision time from 1 uV to 100 mV (0.365 to 0.933 ns at tt) is run outside CI
+layout (LVS). The decision time from 1 uV to 100 mV (0.365 to 0.933 ns at tt, run of 2026-12-26 on the same netlists) is run outside CI
 by `make decision_sweep`.
 
 At tt the converter gives codes 41, 175, 310, 444, 579, 713, 848 and 982 for the eight levels
