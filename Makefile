@@ -99,7 +99,8 @@ decision_sweep: all
 	signoff sim signoff/tabnix.toml decision_sweep --corner tt
 
 # comparator runs outside CI: the dummies' width sweep, neutralized, bare and same-side,
-# and the drawn junctions' stand-in; tables in build/comparator, docs/comparator_runs.md
+# the drawn junctions' stand-in and the offset over 40 samples; tables in build/comparator,
+# docs/comparator_runs.md
 .PHONY: comparator_runs
 comparator_runs: netlists layout
 	python3 -m tabnix.cmp_runs all

@@ -1,6 +1,6 @@
 """Comparator runs outside the sign-off: dummy width, wiring and drawn junctions.
 
-Three studies, each from decks that `signoff sim` composes and runs first, then reruns of
+Four studies, each from decks that `signoff sim` composes and runs first, then reruns of
 copies of those decks with the comparator changed:
 
 - sweep: the kickback peak of the comparator_peak deck (schematic comparator) at 1 and
@@ -8,7 +8,8 @@ copies of those decks with the comparator changed:
 - compare: the kickback deck at tt, vcm 0.6 V, neutralized, bare and same-side wiring,
   schematic beside extracted;
 - junctions: noise, decision and kickback on the extracted comparator as Magic gives it
-  and with the shorted dummies' junctions set to the drawn ones.
+  and with the shorted dummies' junctions set to the drawn ones;
+- offset: the decision bench's offset at tt over more mismatch samples than its row's ten.
 
 Tables go to build/comparator/, and `report` gathers them into docs/comparator_runs.md.
 """
@@ -20,13 +21,14 @@ import datetime
 import os
 import re
 import shutil
+import statistics
 import subprocess
 import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 OUT = os.path.join(ROOT, "build", "comparator")
 DOC = os.path.join(ROOT, "docs", "comparator_runs.md")
-# at most two ngspice runs at once, one thread each
+# ngspice runs at once, one thread each: two unless --jobs says more
 JOBS = 2
 # reuse the run folders already in build/comparator (--keep), while designing
 KEEP = False
@@ -42,8 +44,8 @@ def log(text):
     print(f"cmp_runs: {text}", file=sys.stderr, flush=True)
 
 
-def signoff_sim(config, bench, corner, out, schematic=False, at=None, root=ROOT):
-    """Run one bench through signoff at one corner, no samples; return its run folders.
+def signoff_sim(config, bench, corner, out, schematic=False, at=None, root=ROOT, samples=0):
+    """Run one bench through signoff at one corner, no samples unless asked; return its run folders.
 
     signoff exits non-zero when a row is missed, which the wiring comparison expects: a
     run counts as failed when it left no folder or, later, printed no figure.
@@ -52,7 +54,7 @@ def signoff_sim(config, bench, corner, out, schematic=False, at=None, root=ROOT)
     if KEEP and os.path.isdir(folder):
         log(f"kept {folder}")
         return sorted(os.path.join(folder, name) for name in os.listdir(folder))
-    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0",
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", str(samples),
                "-j", str(JOBS), "--out", out]
     if schematic:
         command.append("--schematic")
@@ -348,6 +350,28 @@ def junctions():
               ["bench", "at", "figure", "magic_junctions", "drawn_junctions"], rows)
 
 
+def offset(samples):
+    """The decision bench's offset at tt, vcm 0.6 V, over more mismatch samples than its row's 10."""
+    out = os.path.join(OUT, "offset")
+    runs = signoff_sim("signoff/tabnix.toml", "decision", "tt", out, False, "vcm=0.6", samples=samples)
+    values = []
+    for run in runs:
+        if "_sample_" not in os.path.basename(run):
+            continue
+        with open(os.path.join(run, "run.log")) as handle:
+            found = figures(handle.read())
+        if "offset_mv" not in found:
+            raise RuntimeError(f"no offset_mv in {run}")
+        values.append(found["offset_mv"])
+    if len(values) != samples:
+        raise RuntimeError(f"{len(values)} offsets for {samples} samples")
+    first = values[:10]
+    rows = [["samples", "mean_mv", "sigma_mv"],
+            [f"1 to {len(first)}", f"{statistics.mean(first):.3f}", f"{statistics.stdev(first):.3f}"],
+            [f"1 to {samples}", f"{statistics.mean(values):.3f}", f"{statistics.stdev(values):.3f}"]]
+    write_csv(os.path.join(OUT, "offset_samples.csv"), rows[0], rows[1:])
+
+
 def read_csv(name):
     path = os.path.join(OUT, name)
     if not os.path.exists(path):
@@ -396,6 +420,13 @@ def report():
                   "dummies_own_side fault applied to a copy of the tree. Extracted: Magic, capacitance,",
                   "with Magic's junctions on dip and din (design review, third round, R23).", "",
                   table(compare_rows)]
+    offset_rows = read_csv("offset_samples.csv")
+    if offset_rows:
+        parts += ["", "## Offset over more samples", "",
+                  "decision deck (signoff/tabnix.toml) at tt, vcm 0.6 V, comparator, switches and arrays",
+                  "extracted, over fixed-seed mismatch samples: the first 10 are the samples of the",
+                  "row offset_sigma, which takes their sigma; ten samples estimate it to about a quarter.", "",
+                  table(offset_rows)]
     junction_rows = read_csv("drawn_junctions.csv")
     if junction_rows:
         parts += ["", "## Extracted comparator with the drawn junctions", "",
@@ -410,19 +441,24 @@ def report():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("study", choices=["sweep", "compare", "junctions", "report", "all"])
+    parser.add_argument("study", choices=["sweep", "compare", "junctions", "offset", "report", "all"])
+    parser.add_argument("--samples", type=int, default=40, help="mismatch samples of the offset study")
     parser.add_argument("--scales", default="0.9,0.95,1,1.05,1.1")
     parser.add_argument("--corners", default="tt,ff_hot")
     parser.add_argument("--keep", action="store_true", help="reuse the run folders already there")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     args = parser.parse_args(argv)
-    global KEEP
+    global KEEP, JOBS
     KEEP = args.keep
+    JOBS = args.jobs
     if args.study in ("sweep", "all"):
         sweep([float(s) for s in args.scales.split(",")], args.corners.split(","))
     if args.study in ("compare", "all"):
         compare()
     if args.study in ("junctions", "all"):
         junctions()
+    if args.study in ("offset", "all"):
+        offset(args.samples)
     report()
     return 0
 
