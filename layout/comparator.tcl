@@ -1,6 +1,6 @@
 # Comparator layout
 
-# Three rows of kit transistors, gates vertical, fingers at most 1 um wide. Every source or
+# Three rows of kit transistors, gates vertical, each finger 1 um wide. Every source or
 # drain contact runs on a Metal1 stripe to a horizontal Metal2 track of its net; the
 # gates of a device join on a poly bar and run the other way on one Metal1 stub. Metal3
 # verticals join the tracks of one net. Row 1 is the input array with the neutralization
@@ -28,7 +28,6 @@ set space 0.30    ;# between tracks: above the 0.24 of a wide line
 set gap 0.50      ;# between devices of a row: room for a gate stub
 set unit_gap 0.34 ;# between units of the input array
 set input_l 0.40  ;# gate length of the input array (M1, M2, MN1, MN2, end dummies), as drawn in the schematics
-set pair_w 1.0    ;# finger width of M1, M2 and the end dummies: the schematic's w over ng
 set dummy_w 0.75  ;# finger width of MN1 and MN2: the schematic's w over ng
 set gate_track 0.20 ;# input gate track on Metal3: the narrowest
 set gate_split 2.80 ;# between the near and the far input gate level, centre to centre
@@ -214,9 +213,8 @@ set tracks {}
 set ends {}
 set gspans {}
 
-# Row 1: input pair M1 (A) and M2 (B), 8 units of 2 fingers pair_w wide each, and the
-# dummies MN1 (C, gate inp on din) and MN2 (D, gate inn on dip), 4 units each of fingers
-# dummy_w wide. The west half is
+# Row 1: input pair M1 (A) and M2 (B), 8 units of 2 fingers each, and the dummies MN1 (C,
+# gate inp on din) and MN2 (D, gate inn on dip), 4 units each of fingers dummy_w wide. The west half is
 # A B B A C D D C A B B A, in which A and B, and C and D, share one centroid; the east
 # half is the west mirrored with the sides swapped. So every device's centroid is at the
 # centre, and mirroring the row while swapping the sides leaves it as it is: MN1 sits
@@ -234,7 +232,7 @@ set pattern [concat E $west $east E]
 set entries {}
 foreach u $pattern {
     lassign [dict get $unit $u] name nets gate
-    set fw [expr {$name in {MN1 MN2} ? $dummy_w : $pair_w}]
+    set fw [expr {$name in {MN1 MN2} ? $dummy_w : 1.0}]
     lappend entries [list $name nmos 2 $input_l $nets $gate $fw]
 }
 set y1 0.0
@@ -259,10 +257,8 @@ set yL2 [expr {$yL1 - $gate_split}]
 set yJn [expr {$yL1 - $gate_split / 3.0}]
 set yJp [expr {$yL1 - 2.0 * $gate_split / 3.0}]
 set bottom1 [expr {$yL2 - $gate_track / 2.0}]
-# source and drain tracks north of row 1, the last cs shared with row 2. A vss rail parts
-# dip and din: side by side along the row they coupled 13.0 fF, against the pair's
-# differential integration (6.1 fF left, where the stripes cross the tracks)
-set top1 [tracks s1 {cs dip vss din cs} [expr {$y1 + 0.5}] 1]
+# source and drain tracks north of row 1; the last cs is shared with row 2
+set top1 [tracks s1 {cs dip din cs} [expr {$y1 + 0.5}] 1]
 
 # Row 2: latch NMOS, M3 on the outn side (west), M4 mirrored east, the tail between
 set top2 [tracks s2 {vss {dip din} {outn outp}} $top1 1]
@@ -270,9 +266,9 @@ set y2 [expr {$top2 + $space + 0.5}]
 set stripes {}
 set stubs {}
 set half2 [row {
-    {M3    nmos 8 0.4  {outn dip outn dip outn dip outn dip outn} outp}
+    {M3    nmos 4 0.2  {outn dip outn dip outn} outp}
     {Mtail nmos 4 0.13 {cs vss cs vss cs} clk}
-    {M4    nmos 8 0.4  {outp din outp din outp din outp din outp} outn}
+    {M4    nmos 4 0.2  {outp din outp din outp} outn}
 } $y2 1 $gap]
 set row2 $stripes
 set gate2 $stubs
@@ -295,9 +291,9 @@ set stubs {}
 set half3 [row {
     {M9  pmos 1 0.13 {dip vdd} clk}
     {M8  pmos 1 0.13 {outn vdd} clk}
-    {M5  pmos 8 0.15 {outn vdd outn vdd outn vdd outn vdd outn} outp}
+    {M5  pmos 4 0.15 {outn vdd outn vdd outn} outp}
     {Meq pmos 1 0.13 {outn outp} clk}
-    {M6  pmos 8 0.15 {outp vdd outp vdd outp vdd outp vdd outp} outn}
+    {M6  pmos 4 0.15 {outp vdd outp vdd outp} outn}
     {M7  pmos 1 0.13 {vdd outp} clk}
     {M10 pmos 1 0.13 {vdd din} clk}
 } $y3 -1 $gap]

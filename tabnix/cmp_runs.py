@@ -395,45 +395,39 @@ def report():
         f"Written by `make comparator_runs` (tabnix/cmp_runs.py) on {day}. Each table names its",
         "decks; a table missing here was not run.",
     ]
-    sweep_rows = read_csv("dummy_sweep.csv")
-    if sweep_rows:
+    size = "?"
+    if read_csv("dummy_sweep.csv"):
         with open(os.path.join(ROOT, "build", "xschem", "comparator.spice")) as handle:
             size = re.search(r"^XMN1 .*?\b(w=\S+ l=\S+ ng=\S+)", handle.read(), re.M).group(1)
-        parts += ["", "## Kickback peak against the dummies' width", "",
-                  "comparator_peak deck (signoff/comparator.toml) at vcm 0.6 V, schematic comparator,",
-                  f"MN1 and MN2 scaled in width from the schematic's size ({size}), fingers kept;",
-                  "peak within 3 ns of clkc, the larger of the two signs at each overdrive (mV).", "",
-                  table(sweep_rows)]
-    sizing_rows = read_csv("dummy_sizing.csv")
-    if sizing_rows:
-        parts += ["", "## Sizing the dummies", "",
-                  "The same deck and measure, run once to choose the size, from the earlier 8 x 1 um",
-                  "(`python3 -m tabnix.cmp_runs sweep --scales 0.5,0.6,0.65,0.7,0.75,1`, 2026-12-26);",
-                  "the schematic's size is now 0.75 of it.", "",
-                  table(sizing_rows)]
-    compare_rows = read_csv("wiring_compare.csv")
-    if compare_rows:
-        parts += ["", "## Neutralized, bare and same-side", "",
-                  "kickback deck (signoff/tabnix.toml) at tt, vcm 0.6 V. Bare: sa_latch, the comparator",
-                  "without MN1 and MN2 (schematic: the kickback_bare deck; extracted: the extracted",
-                  "comparator with the dummies' devices deleted, their wiring kept). Same-side: the",
-                  "dummies_own_side fault applied to a copy of the tree. Extracted: Magic, capacitance,",
-                  "with Magic's junctions on dip and din (design review, third round, R23).", "",
-                  table(compare_rows)]
-    offset_rows = read_csv("offset_samples.csv")
-    if offset_rows:
-        parts += ["", "## Offset over more samples", "",
-                  "decision deck (signoff/tabnix.toml) at tt, vcm 0.6 V, comparator, switches and arrays",
-                  "extracted, over fixed-seed mismatch samples: the first 10 are the samples of the",
-                  "row offset_sigma, which takes their sigma; ten samples estimate it to about a quarter.", "",
-                  table(offset_rows)]
-    junction_rows = read_csv("drawn_junctions.csv")
-    if junction_rows:
-        parts += ["", "## Extracted comparator with the drawn junctions", "",
-                  "The benches at tt on the extracted comparator as Magic gives it, and rerun with the",
-                  "shorted dummies' source junctions set to the drawn diffusion (tool row",
-                  "comparator-dummy-junctions in signoff/pending).", "",
-                  table(junction_rows)]
+    # each table that was run: its file, its heading and the lines that say what it is
+    sections = [
+        ("dummy_sweep.csv", "Kickback peak against the dummies' width", [
+            "comparator_peak deck (signoff/comparator.toml) at vcm 0.6 V, schematic comparator,",
+            f"MN1 and MN2 scaled in width from the schematic's size ({size}), fingers kept;",
+            "peak within 3 ns of clkc, the larger of the two signs at each overdrive (mV)."]),
+        ("dummy_sizing.csv", "Sizing the dummies", [
+            "The same deck and measure, run once to choose the size, from the earlier 8 x 1 um",
+            "(`python3 -m tabnix.cmp_runs sweep --scales 0.5,0.6,0.65,0.7,0.75,1`, 2026-12-26);",
+            "the schematic's size is now 0.75 of it."]),
+        ("wiring_compare.csv", "Neutralized, bare and same-side", [
+            "kickback deck (signoff/tabnix.toml) at tt, vcm 0.6 V. Bare: sa_latch, the comparator",
+            "without MN1 and MN2 (schematic: the kickback_bare deck; extracted: the extracted",
+            "comparator with the dummies' devices deleted, their wiring kept). Same-side: the",
+            "dummies_own_side fault applied to a copy of the tree. Extracted: Magic, capacitance,",
+            "with Magic's junctions on dip and din (design review, third round, R23)."]),
+        ("offset_samples.csv", "Offset over more samples", [
+            "decision deck (signoff/tabnix.toml) at tt, vcm 0.6 V, comparator, switches and arrays",
+            "extracted, over fixed-seed mismatch samples: the first 10 are the samples of the",
+            "row offset_sigma, which takes their sigma; ten samples estimate it to about a quarter."]),
+        ("drawn_junctions.csv", "Extracted comparator with the drawn junctions", [
+            "The benches at tt on the extracted comparator as Magic gives it, and rerun with the",
+            "shorted dummies' source junctions set to the drawn diffusion (tool row",
+            "comparator-dummy-junctions in signoff/pending)."]),
+    ]
+    for name, heading, lines in sections:
+        rows = read_csv(name)
+        if rows:
+            parts += ["", f"## {heading}", ""] + lines + ["", table(rows)]
     with open(DOC, "w") as handle:
         handle.write("\n".join(parts) + "\n")
     log(f"wrote {DOC}")

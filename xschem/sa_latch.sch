@@ -20,32 +20,32 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=dip}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=cs}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=inp}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {M1: 16 x 1u/0.4u: its threshold mismatch, 3.9 mV um over the root of 6.4 um2 a side, is most of the offset (2.2 mV for the pair); offset sigma 1.84 mV over the 10 samples of offset_sigma (limit 2.5) and noise 0.210 mV at tt, vcm 0.65 V (limit 0.5), comparator extracted, signoff sim of 2026-12-26. Not longer: at 16 x 0.75u by 0.75u the pair integrated less before the latch took over, and the noise rose to 0.43 mV (offset_sigma attempt 1). Not shorter: at 0.3u the offset sigma rose to 3.06 mV over the same 10 samples (signoff sim of 2026-12-25)} 80 -20 0 0 0.2 0.2 {}
+T {M1: 16 x 1u/0.4u: its threshold mismatch, 3.9 mV um over the root of 6.4 um2 a side, is most of the offset (2.2 mV for the pair); offset sigma 3.07 mV over the 10 samples of offset_sigma (limit 2.5, open) and noise 0.221 mV at tt (limit 0.5), comparator, switches and arrays extracted, CI run of commit 066d990. Not longer: at 16 x 0.75u by 0.75u the offset met its row but the pair integrated less before the latch took over, and the noise rose to 0.43 mV (offset_sigma attempt 1). Not shorter: at 0.3u the offset sigma rose to 3.06 mV over the same 10 samples (signoff sim of 2026-12-25)} 80 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=M2 l=0.4u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 90 0 0 {name=l5 lab=din}
 C {lab_pin.sym} 20 150 0 0 {name=l6 lab=cs}
 C {lab_pin.sym} -20 120 0 0 {name=l7 lab=inn}
 C {lab_pin.sym} 20 120 0 0 {name=l8 lab=vss}
 T {M2: as M1} 80 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=M3 l=0.4u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=M3 l=0.2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 0 {name=l9 lab=outn}
 C {lab_pin.sym} 20 270 0 0 {name=l10 lab=dip}
 C {lab_pin.sym} -20 240 0 0 {name=l11 lab=outp}
 C {lab_pin.sym} 20 240 0 0 {name=l12 lab=vss}
-T {M3: 8 x 1u/0.4u: on the extracted comparator the latch NMOS count for much more of the offset than on the schematic; at 4 x 1u/0.2u the offset sigma was 3.07 mV over the 10 samples (CI run of commit 066d990), 1.84 mV at this size with M5 and M6 doubled} 80 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=M4 l=0.4u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M3: 4u/0.2u, its 4.4 mV sigma divided by the integration gain A0 (3.8 at tt)} 80 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=M4 l=0.2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 0 {name=l13 lab=outp}
 C {lab_pin.sym} 20 390 0 0 {name=l14 lab=din}
 C {lab_pin.sym} -20 360 0 0 {name=l15 lab=outn}
 C {lab_pin.sym} 20 360 0 0 {name=l16 lab=vss}
 T {M4: as M3} 80 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=M5 l=0.15u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=M5 l=0.15u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 20 510 0 0 {name=l18 lab=outn}
 C {lab_pin.sym} -20 480 0 0 {name=l19 lab=outp}
 C {lab_pin.sym} 20 480 0 0 {name=l20 lab=vdd}
-T {M5: 8 x 1u/0.15u: holds the outputs' common mode up while they part. At 4 x 1u beside M3 at 8 x 1u/0.4u, both outputs fell to 0.62 V at ff_hot 0.1 mV from the trip before parting, about the output inverters' threshold, and the clock gate reset the comparator before it had decided (trip_shift deck, 2026-12-26)} 80 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M6 l=0.15u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M5: 4u/0.15u, t_dec 0.765 ns at 1 mV, ss_cold (limit 5 ns)} 80 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M6 l=0.15u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 20 630 0 0 {name=l22 lab=outp}
 C {lab_pin.sym} -20 600 0 0 {name=l23 lab=outn}

@@ -130,7 +130,7 @@ make test
 | command | what it runs |
 |---|---|
 | `make decision_sweep` | the decision time at overdrives from 1 uV to 100 mV at tt, the datasheet's curve |
-| `make comparator_runs` | the dummies' width sweep, the neutralized, bare and same-side wirings, and the comparator's benches with the dummies' drawn junctions; tables in `docs/comparator_runs.md` |
+| `make comparator_runs` | the dummies' width sweep, the neutralized, bare and same-side wirings, the comparator's benches with the dummies' drawn junctions, and the offset over 40 mismatch samples; tables in `docs/comparator_runs.md` |
 | `make crossings` | the shortest block benches at the crossings of the operating ranges; `docs/crossings.md` |
 | `make plots` | the datasheet's plots and `docs/results.md` from the last sign-off and sweep runs |
 

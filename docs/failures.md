@@ -254,13 +254,14 @@
 - The extracted comparator's offset stayed above the schematic's. Cause: the latch NMOS count for
   far more there: with the extracted capacitors deleted, the same mismatch draws gave 1.82 mV
   instead of 2.45 mV (40 seeds of a scratch deck outside the project), and the dip and din tracks
-  ran side by side along the input row, 13.0 fF between them. Tries (offset_sigma attempts 1 to
+  run side by side along the input row, 13.0 fF between them. Tries (offset_sigma attempts 1 to
   3): a longer input pair met the offset (2.01 mV) but lost the integration gain, noise 0.43 mV,
   2.9 mV with the drawn junctions; M3 and M4 at 8 x 1 um by 0.4 um with a vss rail between dip and
   din let both outputs fall to the inverters' threshold at ff_hot before parting, so the clock
-  gate reset the comparator early (trip_shift deck). Fix: that latch with M5 and M6 doubled,
-  1.84 mV over the 10 samples (signoff sim of 2026-12-26); over 40 seeds about 2.5 mV still, the
-  input pair's 2.2 mV being the floor.
+  gate reset the comparator early (trip_shift deck); with M5 and M6 doubled as well the row read
+  1.84 mV, but the model stopped at ss_hot sample 2 (the noise deck's gain came out negative where
+  the sample's offset exceeds the deck's 1 mV input) and CI took 31.5 minutes. Fix: not made; the
+  comparator is as before, and the row stands in `signoff/pending` with its three attempts.
 - The first `make comparator_runs` stopped at the same-side wiring. Cause: signoff exits 1 on a
   missed row, which that wiring is meant to give. Fix: the script takes a run as failed only when
   it leaves no run folder or prints no figure.
