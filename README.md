@@ -25,15 +25,15 @@ that the comparator's kickback onto the floating top plates is cancelled over co
 
 ## Results
 
-Every figure below is from the CI run of 2026-12-26 on a clean clone (commit 066d990, `.ci/run`,
+Every figure below is from the CI run of 2026-12-26 on a clean clone (commit 1e91d85, `.ci/run`,
 which runs `signoff run` on each configuration in `signoff/`). The comparator, the
 bootstrapped switch and the CDAC array are drawn and simulated as extracted from their layouts
 (capacitance); the bottom-plate drivers, their pre-drivers and the bare latch are schematics.
 Model figures come from the real-number model, whose parameters the model bench simulates at the
 same corner and mismatch sample; logic figures from sar_ctrl's bench and its routed netlist.
 Verdicts: `signoff/comparator.toml`, `signoff/bootstrap.toml` and `signoff/cdac.toml` SIGNOFF
-PASS; `signoff/tabnix.toml` SIGNOFF OPEN, not signed off: six rows stand unmet in
-`signoff/pending` with their best figures, five of them with three recorded attempts each.
+PASS; `signoff/tabnix.toml` SIGNOFF OPEN, not signed off: five rows stand unmet in
+`signoff/pending` with their best figures, each with three recorded attempts.
 "Worst" is over the corners tt, ss_cold, ss_hot and ff_hot unless a corner is named.
 
 | row | limit | figure | where |
@@ -74,7 +74,7 @@ PASS; `signoff/tabnix.toml` SIGNOFF OPEN, not signed off: six rows stand unmet i
 | comparator's kickback_peak on its short deck | at most 0.98 mV | 0.170 mV | ff_hot (comparator configuration) |
 | bootstrap's ron on its short deck | at most 150 ohm | 129.2 ohm | ss_hot (bootstrap configuration) |
 | array's msb_ratio: bit 8 against the lower bits | at most 0.01 LSB | 0.0015 LSB | ff_hot (array configuration) |
-| offset_sigma (project row), 10 samples | at most 2.5 mV | 3.07 mV, not met | tt |
+| offset_sigma (project row), 10 samples | at most 2.5 mV | 3.07 mV, not met (three attempts recorded) | tt |
 | trip_shift (project row): trip shift from moving one of bits 8 to 5 | at most 0.05 mV | 0.092 mV, not met | ff_hot (0.057 to 0.084 mV elsewhere) |
 | stress_convert (project row) | at most 1.32 V | 1.433 V, not met | ff_hot (1.330 V at tt) |
 | stress_bootstrap (project row) | at most 1.32 V | 1.350 V, not met | ff_hot |
