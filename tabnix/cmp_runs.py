@@ -354,10 +354,14 @@ def offset(samples):
     """The decision bench's offset at tt, vcm 0.6 V, over more mismatch samples than its row's 10."""
     out = os.path.join(OUT, "offset")
     runs = signoff_sim("signoff/tabnix.toml", "decision", "tt", out, False, "vcm=0.6", samples=samples)
-    values = []
+    numbered = []
     for run in runs:
-        if "_sample_" not in os.path.basename(run):
-            continue
+        match = re.search(r"_sample_(\d+)$", os.path.basename(run))
+        if match:
+            numbered.append((int(match.group(1)), run))
+    values = []
+    # in the order of the samples, whose first ten are the row's
+    for _, run in sorted(numbered):
         with open(os.path.join(run, "run.log")) as handle:
             found = figures(handle.read())
         if "offset_mv" not in found:

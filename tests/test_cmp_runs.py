@@ -10,7 +10,7 @@ from tabnix import cmp_runs
 def fake_runs(folder, offsets, nominal=True):
     """Run folders as signoff sim leaves them: the nominal run and one a sample."""
     runs = []
-    names = (["tt_vcm_0.6"] if nominal else []) + [f"tt_sample_{k + 1}" for k in range(len(offsets))]
+    names = (["tt_vcm_0.6"] if nominal else []) + [f"tt_vcm_0.6_sample_{k + 1}" for k in range(len(offsets))]
     values = ([0.1] if nominal else []) + list(offsets)
     for name, value in zip(names, values):
         run = os.path.join(folder, name)
@@ -37,6 +37,17 @@ def test_offset_sigma_of_first_ten_and_all(out, monkeypatch):
     assert rows[0] == ["samples", "mean_mv", "sigma_mv"]
     assert rows[1] == ["1 to 10", "0.000", "1.054"]
     assert rows[2] == ["1 to 20", "0.000", "1.026"]
+
+
+def test_offset_takes_the_first_ten_by_number_not_by_name(out, monkeypatch):
+    # samples 1 to 10 at 1 mV apart, 11 to 12 far off: by name, 10, 11 and 12 would sort
+    # before 2
+    offsets = [float(k) for k in range(10)] + [100.0, -100.0]
+    runs = fake_runs(str(out / "runs"), offsets)
+    monkeypatch.setattr(cmp_runs, "signoff_sim", lambda *args, **kwargs: sorted(runs))
+    cmp_runs.offset(12)
+    rows = cmp_runs.read_csv("offset_samples.csv")
+    assert rows[1] == ["1 to 10", "4.500", "3.028"]
 
 
 def test_offset_refuses_a_missing_sample(out, monkeypatch):

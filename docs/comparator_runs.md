@@ -60,6 +60,17 @@ with Magic's junctions on dip and din (design review, third round, R23).
 | same-side | schematic | 1.8540 | 0.00509 | 0.00556 | build/comparator/compare/same_sch/spec/kickback/tt_vcm_0.6 |
 | same-side | extracted | 1.3853 | 0.00841 | 0.00880 | build/comparator/compare/same_ext/spec/kickback/tt_vcm_0.6 |
 
+## Offset over more samples
+
+decision deck (signoff/tabnix.toml) at tt, vcm 0.6 V, comparator, switches and arrays
+extracted, over fixed-seed mismatch samples: the first 10 are the samples of the
+row offset_sigma, which takes their sigma; ten samples estimate it to about a quarter.
+
+| samples | mean_mv | sigma_mv |
+|---|---|---|
+| 1 to 10 | -0.643 | 3.069 |
+| 1 to 40 | 0.309 | 2.909 |
+
 ## Extracted comparator with the drawn junctions
 
 The benches at tt on the extracted comparator as Magic gives it, and rerun with the

@@ -181,18 +181,19 @@ netlist that holds a schematic cell 'on the schematic'.
 <!-- end of the generated rows -->
 
 The rows not met stand in `signoff/pending` with their best figure: stress_convert (1.433 V at
-ff_hot, 1.330 V at tt), stress_bootstrap (1.350 V at ff_hot), residual_next (0.0551 mV at ff_hot,
-0.55 V) and trip_shift (0.092 mV at ff_hot), each with three attempts recorded in
-`docs/attempts/`, and offset_sigma (3.07 mV over the 10 samples; about 2.7 mV over 30 seeds of
-the model's trip deck, so the earlier 2.23 mV came from a lucky draw), also with three attempts:
-a longer input pair met it (2.01 mV) at the cost of the integration gain (noise 0.43 mV, 2.9 mV
-with the drawn junctions); a larger latch NMOS with the dip and din tracks parted read 2.94 mV and
-let the outputs fall to the inverters' threshold at ff_hot; with the latch PMOS doubled as well
-it read 1.84 mV, but the model's noise deck failed at one sample and CI ran past 30 minutes. The
-input pair's own 2.2 mV is the floor; a larger pair needs room in the 6 % top-plate parasitic,
-which the array's 72 fF from its top plate to vss could give. The parasitic row, open with the schematic's estimated wire loads, is met with the
-drawn arrays. The tables by corner, the codes of the eight levels and the model's figures at each
-run are in the results page, made by `make plots` from the run. The crossings page (run of
+ff_hot, 1.330 V at tt), stress_bootstrap (1.350 V at ff_hot), residual_next (0.0551 mV at
+ff_hot, 0.55 V) and trip_shift (0.092 mV at ff_hot), each with three attempts recorded in
+`docs/attempts/`, and offset_sigma (3.07 mV over the 10 samples; 2.91 mV over 40 samples of the
+same bench, `make comparator_runs` of 2026-12-26, so the earlier 2.23 mV came from a lucky
+draw), also with three attempts: a longer input pair met it (2.01 mV) at the cost of the
+integration gain (noise 0.43 mV, 2.9 mV with the drawn junctions); a larger latch NMOS with the
+dip and din tracks parted read 2.94 mV and let the outputs fall to the inverters' threshold at
+ff_hot; with the latch PMOS doubled as well it read 1.84 mV, but the model's noise deck failed
+at one sample and CI ran past 30 minutes. The input pair's own 2.2 mV is the floor; a larger
+pair needs room in the 6 % top-plate parasitic, which the array's 72 fF from its top plate to
+vss could give. The parasitic row, open with the schematic's estimated wire loads, is met with
+the drawn arrays. The tables by corner, the codes of the eight levels and the model's figures at
+each run are in the results page, made by `make plots` from the run. The crossings page (run of
 2026-12-25) predates the drawn arrays and the present drivers and was not rerun.
 
 ### Full scale and LSB

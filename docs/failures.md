@@ -262,6 +262,9 @@
   1.84 mV, but the model stopped at ss_hot sample 2 (the noise deck's gain came out negative where
   the sample's offset exceeds the deck's 1 mV input) and CI took 31.5 minutes. Fix: not made; the
   comparator is as before, and the row stands in `signoff/pending` with its three attempts.
+- The offset study of `make comparator_runs` first gave 3.405 mV for the row's ten samples, which
+  the row reads as 3.069 mV. Cause: it took the run folders in the order of their names, so
+  samples 1 and 10 to 18 stood first. Fix: the folders sorted by their sample number, with a test.
 - The first `make comparator_runs` stopped at the same-side wiring. Cause: signoff exits 1 on a
   missed row, which that wiring is meant to give. Fix: the script takes a run as failed only when
   it leaves no run folder or prints no figure.
