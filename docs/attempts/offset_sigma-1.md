@@ -19,8 +19,9 @@ per um of gate width at ff_hot, so 12 um by 0.75 um gives the area for 1 fF less
 
 Runs (2026-12-26, comparator, switches and arrays extracted): `signoff sim signoff/tabnix.toml`
 of decision at tt with 10 samples, dac_weights at ff_hot, noise and kickback at tt, trip_shift at
-ff_hot; the noise deck's run rerun on a copy with the dummies' source junctions set to the drawn
-diffusion (as `make comparator_runs` does for the tool row comparator-dummy-junctions).
+ff_hot; the noise deck's run rerun on a copy in which the one dummy finger a side that Magic
+gives the net's Metal1 as its junction takes its other side's drawn area and perimeter instead
+(near what `make comparator_runs` does for the tool row comparator-dummy-junctions).
 
 Figures: offset sigma 2.006 mV over the 10 samples; top-plate parasitic 5.912 % at ff_hot (limit
 6); kickback peak 0.408 mV at tt; trip shift 0.041 mV at ff_hot; but noise 0.370, 0.400 and

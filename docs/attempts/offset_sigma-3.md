@@ -9,7 +9,8 @@ hold the outputs' common mode up while the outputs part.
 Runs (2026-12-26, comparator, switches and arrays extracted): `signoff sim signoff/tabnix.toml`
 of decision at tt with 10 samples and trip_shift at every corner; `signoff run
 signoff/comparator.toml`; the scratch deck of attempt 2 over 40 seeds; the noise deck's run at
-tt, vcm 0.65 V, rerun with this comparator, with Magic's junctions and with the drawn ones.
+tt, vcm 0.65 V, rerun with this comparator, with Magic's junctions and with the dummy finger's
+junction set to its other side's drawn area, as in attempt 1.
 
 Figures: offset sigma 1.84 mV over the 10 samples (limit 2.5); 2.54 mV over the 40 seeds of the
 scratch deck, where attempt 2 gave 2.14 mV and the comparator before either about 2.4 to 2.7 mV,
