@@ -1,7 +1,7 @@
 """Comparator runs outside the sign-off: dummy width, wiring and drawn junctions.
 
-Four studies, each from decks that `signoff sim` composes and runs first, then reruns of
-copies of those decks with the comparator changed:
+Four studies, each from decks that `signoff sim` composes and runs first; the first three
+then rerun copies of those decks with the comparator changed:
 
 - sweep: the kickback peak of the comparator_peak deck (schematic comparator) at 1 and
   10 mV of both signs, with MN1 and MN2 scaled in width, at tt and ff_hot;
@@ -9,7 +9,8 @@ copies of those decks with the comparator changed:
   schematic beside extracted;
 - junctions: noise, decision and kickback on the extracted comparator as Magic gives it
   and with the shorted dummies' junctions set to the drawn ones;
-- offset: the decision bench's offset at tt over more mismatch samples than its row's ten.
+- offset: the decision bench's offset at tt over more mismatch samples than its row's ten,
+  as signoff runs them, nothing changed.
 
 Tables go to build/comparator/, and `report` gathers them into docs/comparator_runs.md.
 """
@@ -352,6 +353,8 @@ def junctions():
 
 def offset(samples):
     """The decision bench's offset at tt, vcm 0.6 V, over more mismatch samples than its row's 10."""
+    if samples < 10:
+        raise ValueError(f"{samples} samples: the study needs at least the row's 10")
     out = os.path.join(OUT, "offset")
     runs = signoff_sim("signoff/tabnix.toml", "decision", "tt", out, False, "vcm=0.6", samples=samples)
     numbered = []

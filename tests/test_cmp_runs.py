@@ -50,20 +50,25 @@ def test_offset_takes_the_first_ten_by_number_not_by_name(out, monkeypatch):
     assert rows[1] == ["1 to 10", "4.500", "3.028"]
 
 
+def test_offset_refuses_fewer_samples_than_the_row(out):
+    with pytest.raises(ValueError, match="at least the row's 10"):
+        cmp_runs.offset(5)
+
+
 def test_offset_refuses_a_missing_sample(out, monkeypatch):
-    runs = fake_runs(str(out / "runs"), [1.0, 2.0, 3.0])
+    runs = fake_runs(str(out / "runs"), [1.0] * 11)
     monkeypatch.setattr(cmp_runs, "signoff_sim", lambda *args, **kwargs: runs)
-    with pytest.raises(RuntimeError, match="3 offsets for 4 samples"):
-        cmp_runs.offset(4)
+    with pytest.raises(RuntimeError, match="11 offsets for 12 samples"):
+        cmp_runs.offset(12)
 
 
 def test_offset_refuses_a_run_without_its_figure(out, monkeypatch):
-    runs = fake_runs(str(out / "runs"), [1.0, 2.0])
+    runs = fake_runs(str(out / "runs"), [1.0, 2.0] * 5)
     with open(os.path.join(runs[-1], "run.log"), "w") as handle:
         handle.write("t_dec_ns = 0.9\n")
     monkeypatch.setattr(cmp_runs, "signoff_sim", lambda *args, **kwargs: runs)
     with pytest.raises(RuntimeError, match="no offset_mv"):
-        cmp_runs.offset(2)
+        cmp_runs.offset(10)
 
 
 def test_report_gives_only_the_tables_that_were_run(out):

@@ -22,7 +22,7 @@ named where they are used.
 | R6 | Model without the top-plate parasitic | `dac_weights`: steps on the loaded plate with the held charge; project row `parasitic`, `p_pct` at most 6 %. The model applies the steps that its own array deck measures on the loaded plates, so the parasitic is in every step; the arrays are drawn and extracted (`signoff/cdac.toml`), so the parasitic of their wiring is extracted, not estimated | 4.82 % (ss_cold) to 5.76 % (ff_hot), 5.25 % at tt; in the model 4.77 to 4.81 % at ss | met with the drawn arrays (open at 6.30 % with the schematic's estimated wire loads) |
 | R7 | DNL from the -1 dBFS record | `model`: a coherent code-density record of 2^18 conversions, 3 % beyond the measured full scale, arcsine-corrected, end codes out (`tabnix/density.py`, `tests/test_density.py`); the -1 dBFS record gives only SNDR and SFDR; project row `dnl_typical`, the same at tt on nominal devices | DNL 0.090 to 0.408 LSB (ss_hot, sample 3), INL 0.183 to 0.357 LSB, no missing code; 0.116 LSB at tt | met |
 | R8 | SR latch loading the outputs | kit inverter on each comparator output (`spice/cmp_logic.spice`); `decision`: project row `hysteresis`, at most 0.2 mV | 0.016 mV worst (ss_hot, 0.60 V), to the search's 19.5 uV step | met |
-| R9 | Decision bench without the trip point | `decision`: the trip point is found first by bisection with each held previous decision, then trip plus and minus 1 mV of both signs, polarity checked; project row `offset_sigma` over 10 mismatch samples | t_dec 0.42 ns (ff_hot) to 1.24 ns (ss_cold), limit 5 ns; offset sigma 3.07 mV over the 10 samples, limit 2.5 mV (2.23 mV over the earlier draw of the same seeds; 2.69 mV over 30 seeds of the model's trip deck); three attempts (a longer pair, a larger latch with dip and din parted, its PMOS doubled) in `docs/attempts/offset_sigma-1.md` to `-3.md` | decision time met; offset sigma open, out of reach within the 6 % parasitic and the noise: listed in `signoff/pending` |
+| R9 | Decision bench without the trip point | `decision`: the trip point is found first by bisection with each held previous decision, then trip plus and minus 1 mV of both signs, polarity checked; project row `offset_sigma` over 10 mismatch samples | t_dec 0.42 ns (ff_hot) to 1.24 ns (ss_cold), limit 5 ns; offset sigma 3.07 mV over the 10 samples, limit 2.5 mV (2.23 mV over the earlier draw of the same seeds; 2.69 mV over 30 seeds of the model's trip deck; 2.91 mV over 40 samples of the decision bench, `make comparator_runs` of 2026-12-26); three attempts (a longer pair, a larger latch with dip and din parted, its PMOS doubled) in `docs/attempts/offset_sigma-1.md` to `-3.md` | decision time met; offset sigma open, out of reach within the 6 % parasitic and the noise: listed in `signoff/pending` |
 | R10 | Noise at a chance operating point | `noise`: latch nodes held at their mid-integration levels from a transient of the same deck; a transient-fallback operating point fails the run (`tests/test_noise.py`) | 0.221 mV at tt, vcm 0.55 V, limit 0.5 mV (0.346 mV with the dummies' drawn junctions, R23) | met |
 | R11 | Logic power budget | `flow`: post-route power from a gate-level run of eight conversions with the routed parasitics; sar_ctrl has 26 flip-flops (`tests/test_logic_size.py`, Yosys), the 19 result flops on ten kit clock gates | 52.61 uW (plan 30 uW; 76.8 uW before the clock gates); power in all 73.44 uW, limit 100 uW | row and goal met; the plan's budget not met (datasheet) |
 | R12 | CI time | one transient a run; the bare latch at tt only; short block decks for the model, the trip-shift deck beside the others; the configurations run at once; rows ordered so that the longest runs start first; the array's planted fault aimed at one model run (project row `dnl_typical`); the decision sweep a make target (`make decision_sweep`); bench times in the datasheet | CI 28 min 54 s on 8 cores (CI run of 2026-12-26, commit 066d990): the converter's rows 1495 s, its two faults 204 s; 35 min 36 s before the fault was aimed at one model run and the sweep moved (commit 79484b1) | within 30 minutes, by 66 s |

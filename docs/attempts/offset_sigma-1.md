@@ -9,11 +9,13 @@ Cause, as first read: the input pair's threshold mismatch, 3.9 mV um over the ro
 0.2 um behind it.
 
 Change: M1 and M2 at 16 x 0.75 um by 0.75 um (9 um2), MN1 and MN2 at 8 x 0.56 um by 0.75 um
-(3/8 of the pair as before; a sweep of their width on the schematic at 0.6 to 1.1 of it put the
-worst kickback peak lowest there, 0.328 mV at tt and 0.434 mV at ff_hot), M3 and M4 at 8 x 1 um
+(3/8 of the pair as before; a sweep of their width on the schematic at 0.6 to 1.1 of it,
+`python3 -m tabnix.cmp_runs sweep --scales 0.6,0.75,0.9,1,1.1` of 2026-12-26, put the worst
+kickback peak lowest there, 0.328 mV at tt and 0.434 mV at ff_hot), M3 and M4 at 8 x 1 um
 by 0.4 um, and in the layout a vss rail between the dip and din tracks, which ran side by side
 along the input row and coupled 15.4 fF. Narrower and longer rather than wider: on the schematic
-the comparator's input capacitance in reset grows about 1.3 fF per um2 of gate area and 1.0 fF
+(ngspice AC at 1 MHz with the clock low, a scratch deck outside the project) the comparator's
+input capacitance in reset grows about 1.3 fF per um2 of gate area and 1.0 fF
 per um of gate width at ff_hot, so 12 um by 0.75 um gives the area for 1 fF less than 16 um by
 0.4 um.
 

@@ -29,7 +29,9 @@ which put the whole run past the 30-minute aim. Not kept: the comparator is as i
 attempt 1.
 
 Analysis: the input pair's own threshold mismatch, 2.2 mV at 6.4 um2 a side, is the floor, and
-the latch's share is what the drawn comparator adds to it. A pair of twice the area would bring
+the latch's share is what the drawn comparator adds to it: for the comparator as it stands the
+decision bench gives 2.91 mV over 40 samples (3.07 mV over the row's first 10; `make
+comparator_runs` of 2026-12-26). A pair of twice the area would bring
 the sigma to about 1.7 mV, but either its width raises the top-plate parasitic past the 6 % row
 (about 9 fF a plate, 0.35 %) or its length costs the integration gain (attempt 1). The room for
 it is in the array: its top plate has 72 fF to vss and 8 fF to the substrate in the extraction,
